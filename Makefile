@@ -1,0 +1,45 @@
+# Orrfoldsense build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := rtl/encoder.sv
+COSIM := rtl/encoder_cosim.sv
+
+.PHONY: all build test demo signoff clean
+
+all: build
+
+# Build the encoder for the decks and lint it
+build: build/encoder.vvp build/encoder.lint
+
+build/encoder.vvp: $(RTL) $(COSIM)
+	@mkdir -p build
+	iverilog -g2012 -Wall -s encoder_cosim -o $@ $(COSIM) $(RTL)
+
+build/encoder.lint: $(RTL)
+	@mkdir -p build
+	verilator --lint-only -Wall $(RTL)
+	@touch $@
+
+build/encoder_tb.vvp: $(RTL) tests/encoder_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s encoder_tb -o $@ tests/encoder_tb.sv $(RTL)
+
+# Run the project's own tests
+test: build build/encoder_tb.vvp
+	vvp -n build/encoder_tb.vvp
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# Convert static inputs at the typical corner and print the codes
+demo: build
+	$(SIGNOFF) sim signoff/orrfoldsense.toml convert --corner typical
+	@grep -h 'codes_post: input' build/signoff/orrfoldsense.sim.convert/spec/convert/typical/run.log
+
+# Run the whole sign-off on every configuration
+signoff: build
+	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+* Ramp at 100 MS/s
+.param period=10e-9 speed=1
+.control
+set period = 10e-9
+.endc
+Vclk clk_src 0 PULSE(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
+Vspeed speed 0 {vdd*speed}
+.include benches/fixture.inc
+.include cells/adc.spice
+.include benches/ramp.inc
+.end

@@ -1,0 +1,60 @@
+* Folding core
+
+.include cells/folder.spice
+.include cells/network.spice
+
+.subckt core VIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN NBT PCM PCAS NREP O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD VSS
+
+* folders, pair m of folder i on tap i + 4m + 8
+XF0 VIN T0 T4 T8 T12 T16 T20 T24 T28 NBT PCM PCAS F0P F0N VDD VSS folder
+XF1 VIN T1 T5 T9 T13 T17 T21 T25 T29 NBT PCM PCAS F1P F1N VDD VSS folder
+XF2 VIN T2 T6 T10 T14 T18 T22 T26 T30 NBT PCM PCAS F2P F2N VDD VSS folder
+XF3 VIN T3 T7 T11 T15 T19 T23 T27 T31 NBT PCM PCAS F3P F3N VDD VSS folder
+
+* network
+XN F0P F0N F1P F1N F2P F2N F3P F3N AVG_EN NREP O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD VSS network
+
+* estimated wire loads
+Cw_VIN VIN VSS 60f
+Cw_F0P F0P VSS 15f
+Cw_F0N F0N VSS 15f
+Cw_F1P F1P VSS 15f
+Cw_F1N F1N VSS 15f
+Cw_F2P F2P VSS 15f
+Cw_F2N F2N VSS 15f
+Cw_F3P F3P VSS 15f
+Cw_F3N F3N VSS 15f
+Cw_O0P O0P VSS 10f
+Cw_O0N O0N VSS 10f
+Cw_O1P O1P VSS 10f
+Cw_O1N O1N VSS 10f
+Cw_O2P O2P VSS 10f
+Cw_O2N O2N VSS 10f
+Cw_O3P O3P VSS 10f
+Cw_O3N O3N VSS 10f
+Cw_O4P O4P VSS 10f
+Cw_O4N O4N VSS 10f
+Cw_O5P O5P VSS 10f
+Cw_O5N O5N VSS 10f
+Cw_O6P O6P VSS 10f
+Cw_O6N O6N VSS 10f
+Cw_O7P O7P VSS 10f
+Cw_O7N O7N VSS 10f
+Cw_O8P O8P VSS 10f
+Cw_O8N O8N VSS 10f
+Cw_O9P O9P VSS 10f
+Cw_O9N O9N VSS 10f
+Cw_O10P O10P VSS 10f
+Cw_O10N O10N VSS 10f
+Cw_O11P O11P VSS 10f
+Cw_O11N O11N VSS 10f
+Cw_O12P O12P VSS 10f
+Cw_O12N O12N VSS 10f
+Cw_O13P O13P VSS 10f
+Cw_O13N O13N VSS 10f
+Cw_O14P O14P VSS 10f
+Cw_O14N O14N VSS 10f
+Cw_O15P O15P VSS 10f
+Cw_O15N O15N VSS 10f
+
+.ends core

@@ -1,0 +1,49 @@
+* Folder
+
+.subckt folder VIN R0 R1 R2 R3 R4 R5 R6 R7 NBT PCM PCAS OUTP OUTN VDD VSS
+
+* input pairs, m = -2 .. 5 on R0 .. R7
+* The VIN side of even pairs goes to XN and of odd pairs to XP, so that
+* I(OUTP) - I(OUTN) rises through zero at R2.
+XA0 XN VIN S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  ; 20 um2 at 15 uA a device gives gm/Id 25 at 27 C and 20.6 at 100 C
+XB0 XP R0 S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA1 XP VIN S1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB1 XN R1 S1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA2 XN VIN S2 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB2 XP R2 S2 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA3 XP VIN S3 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB3 XN R3 S3 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA4 XN VIN S4 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB4 XP R4 S4 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA5 XP VIN S5 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB5 XN R5 S5 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA6 XN VIN S6 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB6 XP R6 S6 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA7 XP VIN S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB7 XN R7 S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+
+* tails
+XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58  ; 156.8 um2 at the W/L of the NBT reference, so about 30 uA with 0.3 mV of Vth sigma
+XT1 S1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XT2 S2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XT3 S3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XT4 S4 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XT5 S5 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XT6 S6 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+
+* balance source
+* The balance tail sits under a pair device on R4 so that its Vds stays near that of the pair
+* tails, because a 1 V difference would shift its current by 1 % of It.
+XBC XP R4 SB VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XBT SB NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58  ; matched to the tails
+
+* common-mode sources
+XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=204 L=2.5 nf=24 ad=29.58 as=32.045 pd=210.96 ps=228.54  ; 4.8 It, 510 um2 at Vdsat 0.2 V, because their mismatch reaches F at 4.8 times It
+XCN XN PCM VDD VDD sky130_fd_pr__pfet_01v8 W=204 L=2.5 nf=24 ad=29.58 as=32.045 pd=210.96 ps=228.54
+
+* output cascodes
+XKP OUTP PCAS XP VDD sky130_fd_pr__pfet_01v8 W=9 L=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16  ; small, because its source is the folding node
+XKN OUTN PCAS XN VDD sky130_fd_pr__pfet_01v8 W=9 L=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+
+.ends folder

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by reading the requirements and the plan and
+working concrete cases through it by hand and in Python, with no circuit simulation. Each finding below
+changed the plan. The table gives the failing case, its severity, the fix as built in this project, and the
+testbench figure or test that covers it. A figure that is still unmet stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - With six pairs a folder, the ring reads folder 0 at 64 LSB and folder 3 at -4 LSB with no pair beyond,
+       so crossings 61 to 63 sit 0.56 to 1.34 LSB off at typical and codes go missing at slow_hot.
+     - high
+     - Eight pairs a folder (m = -2 to 5) on a 32-segment ladder from -32 to 96 LSB
+       (VREFB 0.55 V, VREFT 1.55 V), in ``cells/folder.spice``, ``cells/core.spice`` and ``cells/ladder.spice``.
+     - ``core_dc.crossing_error_max_lsb`` (nominal run at each corner with ``signoff sim``),
+       ``ramp_fast.missing_codes`` and ``convert.code_error_max`` at slow_hot.
+   * - 2
+     - Errors referred through one pair's gm understate them by about 2.4, because neighbouring pairs
+       125 mV apart still steer and flatten the composite slope.
+     - high
+     - Pairs biased in weak inversion; every error is measured at the network output, where the composite
+       slope is what the comparators see.
+     - ``core_dc`` prints ``slope_min_ua_per_lsb``; ``crossing_error`` on seeds 1 to 20.
+   * - 3
+     - At 100 C with a fixed bias current gm/Id falls to about 16, the folder slope to about 67 uA/V, and
+       code 61 goes missing at slow_hot.
+     - high
+     - Pairs sized for the 100 C slope; slow_hot is a corner of every converter testbench.
+     - ``ramp_fast``, ``ramp_slow``, ``convert`` at slow_hot; ``model_sndr`` once the model exists.
+   * - 4
+     - The averaging gain of 1.33 to 1.45 holds only on the 16 crossings of S(4i); on the 48 interpolated
+       crossings it is about 1.2, and the worst of 20 x 64 crossings is 3.3 to 3.9 sigma.
+     - high
+     - Budget rebuilt around the pairs; tails, common-mode sources and network mirrors sized to vanish beside
+       them.
+     - ``crossing_error`` and ``correction_factor`` on seeds 1 to 20.
+   * - 5
+     - A second mirror stage costs either 1.65 ns of node time constant or 3.3 times the current, and
+       doubles the mirror error.
+     - high
+     - One nfet mirror stage with the averaging and interpolation weights merged in twelfths
+       (``cells/network.spice``), network common mode near 0.3 It a side.
+     - ``crossing_error`` on seeds 1 to 20; ``convert.code_error_max`` and ``ramp_fast`` at 100 MS/s.
+   * - 6
+     - Opening the neighbour branches for the correction factor drops the output current from 50 to 30 uA a
+       side and changes the network mismatch, so the factor read about 1.04.
+     - high
+     - AVG_EN low moves the neighbour-branch gates to the replica bias NREP; currents and mismatch stay.
+     - ``correction_factor``; ``core_dc`` prints the output common mode with AVG_EN high and low.
+   * - 7
+     - A gate of nfet_01v8 and pfet_01v8 is at or below threshold from 0.8 V to 1.1 V at 1.62 V and
+       slow_cold, so 150 ohm is out of reach.
+     - high
+     - Transmission gate of nfet_01v8_lvt and pfet_01v8_lvt (``cells/th.spice``).
+     - ``th_settle.tau_ns`` with steps ending at 0.8 V, 1.05 V and 1.3 V at every corner.
+   * - 8
+     - A 100 ohm res_high_po segment is mostly contact head, so the middle tap has about 1.24 mV of sigma.
+     - medium
+     - Segments of long parallel units (``cells/ladder.spice``).
+     - ``core_dc`` on seeds 1 to 20 includes the ladder mismatch.
+   * - 9
+     - With 1 pF of hold capacitor and about 1.3 pF of gates from 50 ohm the time constant is about 0.45 ns
+       before the eight pairs add more.
+     - medium
+     - 0.5 pF cap_mim_m3_1 hold capacitor, switch sized for at most 130 ohm.
+     - ``th_settle.tau_ns``.
+   * - 10
+     - A model built from DC crossings alone misses the hold step; 1 mV of step gives about 16 differing
+       ramp samples against the 4 allowed.
+     - medium
+     - The model will carry the hold step against input from a clocked track-and-hold run.
+     - ``model_agree`` (not built yet, pending).
+   * - 11
+     - Inputs more than 8 LSB outside the span alias to in-range codes with no flag; a rail at 0.72 V
+       reads 21.
+     - medium
+     - The datasheet will state the flagged range, 0.74 V to 1.36 V; range comparators at T(-4) and T(68)
+       are the first extension.
+     - A static test at 0.70 V, 0.50 V and 1.40 V (not built yet, pending).
+   * - 12
+     - A ramp that moves 0.51 LSB a sample cannot show latency, because a one-cycle slip looks like a
+       0.5 LSB offset.
+     - medium
+     - ``ramp_fast`` steps from 1.305 V to 0.795 V before the ramp as a latency marker.
+     - ``ramp_fast.latency_cycles``; ``tests/test_codes_post.py`` checks that one more register stage reads
+       as one more cycle.
+   * - 13
+     - The CPU time was estimated at optimistic rates; with about 1,200 devices a fast ramp takes 8 to 16
+       minutes and a slow ramp 10 to 24 minutes a corner.
+     - medium
+     - The encoder runs in ``d_cosim``, not as transistors; the CPU time of each testbench is recorded.
+     - The CI run and the bench times in ``README.md``.

@@ -1,0 +1,68 @@
+# Design failures
+
+Each entry is a circuit or testbench that did not work as first built, with its cause and the fix.
+
+## Encoder testbench passed unknown outputs as failures
+
+Cause: Icarus Verilog 13 takes an `if` on `$isunknown(...)` even when the function returns 0, so every check of the first encoder testbench reported a failure.
+Fix: the testbench tests the XOR reduction of the outputs against `1'bx` instead.
+
+## Co-simulated vectors arrive most significant bit first
+
+Cause: `d_cosim` with Icarus hands the first net of an instance's vector to the leftmost bit of the Verilog port, so a `[20:0]` port received the clock on bit 20 and the encoder never left reset.
+Fix: the wrapper `encoder_cosim` declares both vectors ascending (`[0:20]`, `[0:7]`), so the instance line and the bit numbers read in the same order.
+
+## Boost pair on the comparator nodes was too weak
+
+Cause: a cross-coupled boost pair placed on the input nodes only had the 3 uA surplus of the ICC sources to work with, so regeneration took about 2 ns.
+Fix: the boost stage is a clocked dynamic latch whose input pair senses the nodes, which also keeps the nodes from swinging rail to rail.
+
+## Equalizer nearly off with the nodes near 1 V
+
+Cause: a standard-threshold equalizer switch had little overdrive at the comparator's 1 V node level, so a decision carried into the next cycle.
+Fix: an lvt transmission gate, split into two halves of opposite orientation.
+
+## Systematic comparator offset from the equalizer
+
+Cause: with every equalizer switch facing the same way, its charge injection gave about -0.1 uA of offset.
+Fix: the two halves of the equalizer face opposite ways.
+
+## Latch load depended on the stored state
+
+Cause: the boost latch outputs drove the SR gates directly, whose input load changed with the stored state, giving more than 5 mV of hysteresis and wrong decisions at typical.
+Fix: each latch output drives one inverter of its own.
+
+## Equalizer closed while the latch was deciding
+
+Cause: EQ returned 0.5 ns after BOOST and erased the input difference at fast_cold before the latch had resolved.
+Fix: EQ returns about 1.1 ns after BOOST, and the track-and-hold waits for BOOST before it tracks.
+
+## Boost latch dead in slow mode
+
+Cause: in slow mode the comparator nodes sit at 0.65 V, which left a standard-threshold latch input pair nearly off.
+Fix: the input pair is nfet_01v8_lvt.
+
+## Coarse pair common mode too low
+
+Cause: the pfet sources that fold the coarse pair currents ran at a smaller drain voltage than their diode, so the output common mode was 11 uA instead of 15 uA.
+Fix: L = 2 um sources with a 4.3 to 1 ratio.
+
+## Track-and-hold switch too small at slow_cold
+
+Cause: a 20 um nfet with a 60 um pfet reached 369 ohm near 0.85 V at ss, 1.62 V and -20 C, where the nfet is off and the pfet carries the body effect of a 0.8 V source.
+Fix: the switch was sized against a Ron sweep at the slow corners, and then widened again for the real load (next entry).
+
+## Real load on the hold node twice the budget
+
+Cause: the folder and coarse-pair gates load the hold node with about 2.5 pF at 100 MHz, not the 1.3 pF of the plan, so the time constant at slow_cold was 0.52 ns with a 60/200 um switch.
+Fix: a 120 um nfet_01v8_lvt with a 260 um pfet_01v8_lvt, which gives 0.45 ns at slow_cold.
+
+## Half-size dummies left a large hold step
+
+Cause: more than half of the pfet channel charge reaches the hold side, and TRK and TRKB cross up to 45 ps apart depending on the input, so half-size dummies left +2 mV to +17 mV of step, growing with input.
+Fix: the dummies were trimmed against the real clock generator edges into the real load (0.43 and 0.58 of the switch widths); the step is now within 3.5 mV at every corner and smooth in input.
+
+## Track-and-hold bench started in hold
+
+Cause: with CLK starting high the hold node began near 0.1 V, and the core's inner nodes took more than 10 ns to recover, which corrupted the first step.
+Fix: CLK is held low from the operating point, so the switch tracks from the start.
