@@ -35,7 +35,7 @@ test: build build/encoder_tb.vvp
 # Convert static inputs at the typical corner and print the codes
 demo: build
 	$(SIGNOFF) sim signoff/orrfoldsense.toml convert --corner typical
-	@grep -h 'codes_post: input' build/signoff/orrfoldsense.sim.convert/spec/convert/typical/run.log
+	@grep -h 'codes_post: input' build/signoff/orrfoldsense.sim.convert/spec/convert/typical/post.log
 
 # Run the whole sign-off on every configuration
 signoff: build

@@ -40,6 +40,19 @@ def setup_number(setup, key, kind=float):
     return value
 
 
+def setup_list(setup, key):
+    """A non-empty list of whole numbers from one setup line."""
+    if key not in setup:
+        raise BenchDataError(f"setup.txt has no '{key}'")
+    try:
+        values = [int(field) for field in setup[key].split()]
+    except ValueError:
+        raise BenchDataError(f"setup.txt '{key}' is not a list of whole numbers: {setup[key]}")
+    if not values:
+        raise BenchDataError(f"setup.txt '{key}' is empty")
+    return values
+
+
 def read_wave(path):
     """Returns (time, {name: values}) from a wrdata file of the clock and the output bits."""
     if not os.path.isfile(path):
@@ -108,23 +121,24 @@ def word_at(time, signals, instant, vdd):
     return code, levels[6], levels[7]
 
 
-def measure_latency(time, signals, edges, marker_edge, marker_code, period, vdd, window_cycles):
-    """Cycles from the marker's sampling edge until the word first reads the marker code.
+def measure_latency(time, signals, edges, marker_edge, marker_code, tolerance, period, vdd, window_cycles):
+    """Cycles from the marker's sampling edge until the word first reads within 'tolerance' codes
+    of the marker code.
 
-    The word must read another code at the marker edge itself, so that a converter stuck at the
-    marker code cannot pass. When the marker code never appears within the window, the window
-    length is returned, a lower bound that fails any limit below it.
+    The word must read outside that band at the marker edge itself, so that a converter stuck
+    near the marker code cannot pass. When the band is never reached within the window, the
+    window length is returned, a lower bound that fails any limit below it.
     """
     start = edges[marker_edge]
     before, _, _ = word_at(time, signals, start, vdd)
-    if before == marker_code:
-        raise BenchDataError(f"the word already reads the marker code {marker_code} at the marker edge")
+    if abs(before - marker_code) <= tolerance:
+        raise BenchDataError(f"the word already reads {before}, near the marker code {marker_code}, at the marker edge")
     step = period / 200.0
     instant = start
     stop = min(start + window_cycles * period, time[-1])
     while instant <= stop:
         code, _, _ = word_at_settled(time, signals, instant, vdd)
-        if code == marker_code:
+        if abs(code - marker_code) <= tolerance:
             return (instant - start) / period, True
         instant += step
     return float(window_cycles), False
@@ -174,17 +188,30 @@ def run(folder):
     print(f"codes_post: {len(edges)} clock edges, period {period * 1e9:.3f} ns, mode {mode}")
 
     if mode == "ramp":
-        marker_edge = setup_number(setup, "marker_edge", int)
-        marker_code = setup_number(setup, "marker_code", int)
+        marker_edges = setup_list(setup, "marker_edges")
+        marker_codes = setup_list(setup, "marker_codes")
+        if len(marker_edges) != len(marker_codes):
+            raise BenchDataError("setup.txt gives unequal numbers of marker edges and marker codes")
+        tolerance = setup_number(setup, "marker_tolerance", int)
         first = setup_number(setup, "ramp_first_edge", int)
         count = setup_number(setup, "ramp_samples", int)
-        if marker_edge >= len(edges):
-            raise BenchDataError("the marker edge lies beyond the record")
-        latency, seen = measure_latency(time, signals, edges, marker_edge, marker_code, period, vdd, 4)
+        # The latency is the worst over the marker steps, which go both ways
+        latency, seen = 0.0, True
+        for marker_edge, marker_code in zip(marker_edges, marker_codes):
+            if marker_edge >= len(edges):
+                raise BenchDataError(f"the marker edge {marker_edge} lies beyond the record")
+            step_latency, step_seen = measure_latency(time, signals, edges, marker_edge, marker_code,
+                                                      tolerance, period, vdd, 4)
+            print(f"codes_post: marker at edge {marker_edge} to code {marker_code}:"
+                  f" {step_latency:.3f} cycles" + ("" if step_seen else " (never read)"))
+            latency = max(latency, step_latency)
+            seen = seen and step_seen
+        read_latency = latency
         if not seen:
-            print(f"codes_post: marker code {marker_code} never read within 4 cycles")
-        # Read each sample one whole cycle after the latency that the marker showed
-        read_latency = max(latency, 0.0)
+            # Read the ramp one register stage late, so that its codes are still judged
+            read_latency = 1.2
+            print(f"codes_post: a marker code +- {tolerance} was never read within 4 cycles;"
+                  f" ramp read {read_latency} cycles after each edge")
         codes = sample_codes(time, signals, edges, first, count, read_latency, period, vdd)
         missing, steps_down = ramp_figures(codes)
         print("codes_post: ramp codes " + " ".join(str(code) for code in codes))

@@ -26,8 +26,8 @@ RVIN VINS VIN 50
 
 * blocks
 XLADDER T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 0 ladder
-XBIAS IREF SPEED NBT PICC PCM PCAS NREP VDD 0 bias
-XCORE VIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN NBT PCM PCAS NREP
+XBIAS IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VDD 0 bias
+XCORE VIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN NBT PCM PCAS
 + O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD 0 core
 
 * output current probes, positive when the core sinks
@@ -81,6 +81,13 @@ XCMP12 C12P C12N EQ EQB BOOST PICC OUT12 VDD 0 comparator
 XCMP13 C13P C13N EQ EQB BOOST PICC OUT13 VDD 0 comparator
 XCMP14 C14P C14N EQ EQB BOOST PICC OUT14 VDD 0 comparator
 XCMP15 C15P C15N EQ EQB BOOST PICC OUT15 VDD 0 comparator
+
+* The SR output latches hold their state with both inputs low, and a solver that starts them
+* half way falls back to gmin stepping; each is started in one state (1.8 V is only a guess).
+.nodeset v(xcmp0.q)=0 v(xcmp0.qb)=1.8 v(xcmp1.q)=0 v(xcmp1.qb)=1.8 v(xcmp2.q)=0 v(xcmp2.qb)=1.8 v(xcmp3.q)=0 v(xcmp3.qb)=1.8
++ v(xcmp4.q)=0 v(xcmp4.qb)=1.8 v(xcmp5.q)=0 v(xcmp5.qb)=1.8 v(xcmp6.q)=0 v(xcmp6.qb)=1.8 v(xcmp7.q)=0 v(xcmp7.qb)=1.8
++ v(xcmp8.q)=0 v(xcmp8.qb)=1.8 v(xcmp9.q)=0 v(xcmp9.qb)=1.8 v(xcmp10.q)=0 v(xcmp10.qb)=1.8 v(xcmp11.q)=0 v(xcmp11.qb)=1.8
++ v(xcmp12.q)=0 v(xcmp12.qb)=1.8 v(xcmp13.q)=0 v(xcmp13.qb)=1.8 v(xcmp14.q)=0 v(xcmp14.qb)=1.8 v(xcmp15.q)=0 v(xcmp15.qb)=1.8
 
 * The held comparator latches make most sweep points fall back to gmin stepping at the default
 * limits, which triples the run time, so the iteration limits and gmin are raised.

@@ -1,10 +1,13 @@
 * Converter top level
+* adc_analog holds every analog block and ends at the comparator outputs and the encoder clock;
+* adc adds the encoder, which the testbenches co-simulate in Icarus Verilog through d_cosim.
 
-.subckt adc VIN VREFT VREFB IREF CLK SPEED AVG_EN RST_N D0 D1 D2 D3 D4 D5 UNDER OVER VDD VSS
+.subckt adc_analog VIN VREFT VREFB IREF CLK SPEED AVG_EN FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
++ COARSE0 COARSE1 COARSE2 ECLK VDD VSS
 
 * clocks and bias
 Xclockgen CLK SPEED TRK TRKB ECLK EQ EQB BOOST VDD VSS clockgen
-Xbias IREF SPEED NBT PICC PCM PCAS NREP VDD VSS bias
+Xbias IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VDD VSS bias
 
 * track-and-hold
 Xth VIN VH TRK TRKB VDD VSS th
@@ -13,7 +16,7 @@ Xth VIN VH TRK TRKB VDD VSS th
 Xladder VREFB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VREFT VSS ladder
 
 * folders and network
-Xcore VH VREFB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN NBT PCM PCAS NREP
+Xcore VH VREFB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN NBT PCM PCAS
 + O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD VSS core
 
 * coarse pairs at 16, 32 and 48 LSB
@@ -40,9 +43,9 @@ Xfine14 O14P O14N EQ EQB BOOST PICC FINE14 VDD VSS comparator
 Xfine15 O15P O15N EQ EQB BOOST PICC FINE15 VDD VSS comparator
 
 * coarse comparators
-Xcoarse_cmp0 C0P C0N EQ EQB BOOST PICC COARSE0 VDD VSS comparator
-Xcoarse_cmp1 C1P C1N EQ EQB BOOST PICC COARSE1 VDD VSS comparator
-Xcoarse_cmp2 C2P C2N EQ EQB BOOST PICC COARSE2 VDD VSS comparator
+Xcoarse_cmp0 C0P C0N EQ EQB BOOST PICCC COARSE0 VDD VSS comparator
+Xcoarse_cmp1 C1P C1N EQ EQB BOOST PICCC COARSE1 VDD VSS comparator
+Xcoarse_cmp2 C2P C2N EQ EQB BOOST PICCC COARSE2 VDD VSS comparator
 
 * estimated wire loads
 Cw_FINE0 FINE0 VSS 5f
@@ -65,6 +68,13 @@ Cw_COARSE0 COARSE0 VSS 5f
 Cw_COARSE1 COARSE1 VSS 5f
 Cw_COARSE2 COARSE2 VSS 5f
 Cw_ECLK ECLK VSS 20f
+
+.ends adc_analog
+
+.subckt adc VIN VREFT VREFB IREF CLK SPEED AVG_EN RST_N D0 D1 D2 D3 D4 D5 UNDER OVER VDD VSS
+
+Xanalog VIN VREFT VREFB IREF CLK SPEED AVG_EN FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
++ COARSE0 COARSE1 COARSE2 ECLK VDD VSS adc_analog
 
 * encoder, co-simulated in Icarus Verilog
 * The bridges carry explicit delays, because XSPICE otherwise adds 1 ns to each.

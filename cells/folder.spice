@@ -5,7 +5,7 @@
 * input pairs, m = -2 .. 5 on R0 .. R7
 * The VIN side of even pairs goes to XN and of odd pairs to XP, so that
 * I(OUTP) - I(OUTN) rises through zero at R2.
-XA0 XN VIN S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  ; 20 um2 at 15 uA a device gives gm/Id 25 at 27 C and 20.6 at 100 C
+XA0 XN VIN S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  ; 20 um2, weak inversion at 30 uA a device
 XB0 XP R0 S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 XA1 XP VIN S1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 XB1 XN R1 S1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
@@ -23,27 +23,27 @@ XA7 XP VIN S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 p
 XB7 XN R7 S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 
 * tails
-XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58  ; 156.8 um2 at the W/L of the NBT reference, so about 30 uA with 0.3 mV of Vth sigma
-XT1 S1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XT2 S2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XT3 S3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XT4 S4 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XT5 S5 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XT6 S6 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
-XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16  ; 60 uA at twice the W/L of the NBT reference, 314 um2 for 0.19 mV of Vth sigma
+XT1 S1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
+XT2 S2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
+XT3 S3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
+XT4 S4 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
+XT5 S5 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
+XT6 S6 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
+XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
 
 * balance source
 * The balance tail sits under a pair device on R4 so that its Vds stays near that of the pair
 * tails, because a 1 V difference would shift its current by 1 % of It.
 XBC XP R4 SB VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
-XBT SB NBT VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=5.6 ad=8.12 as=8.12 pd=56.58 ps=56.58  ; matched to the tails
+XBT SB NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16  ; matched to the tails
 
 * common-mode sources
-XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=204 L=2.5 nf=24 ad=29.58 as=32.045 pd=210.96 ps=228.54  ; 4.8 It, 510 um2 at Vdsat 0.2 V, because their mismatch reaches F at 4.8 times It
-XCN XN PCM VDD VDD sky130_fd_pr__pfet_01v8 W=204 L=2.5 nf=24 ad=29.58 as=32.045 pd=210.96 ps=228.54
+XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5  ; 4.9 It, 1100 um2 at Vdsat 0.23 V, because their mismatch reaches F at 4.9 times It
+XCN XN PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5
 
 * output cascodes
-XKP OUTP PCAS XP VDD sky130_fd_pr__pfet_01v8 W=9 L=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16  ; small, because its source is the folding node
-XKN OUTN PCAS XN VDD sky130_fd_pr__pfet_01v8 W=9 L=0.35 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XKP OUTP PCAS XP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  ; 1 uA/um at 0.4 It, near the weak-inversion gm without loading the folding node
+XKN OUTN PCAS XN VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
 .ends folder

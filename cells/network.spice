@@ -1,44 +1,44 @@
 * Averaging-interpolation network
 
-.subckt network F0P F0N F1P F1N F2P F2N F3P F3N AVG_EN NREP O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD VSS
+.subckt network F0P F0N F1P F1N F2P F2N F3P F3N AVG_EN O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD VSS
 
 * folder output diodes
-* The unit is W=0.6 L=0.6, one twelfth of a diode. Every branch is nf units, so the
-* weights are exact ratios of fingers. The unit is small because the 80 units on each diode
-* node set its time constant, at the cost of about 2 % current sigma on an output side.
-XD0P F0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46  ; 12 units
-XD0N F0N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
-XD1P F1P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
-XD1N F1N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
-XD2P F2P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
-XD2N F2N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
-XD3P F3P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
-XD3N F3N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
+* The unit is W=0.6 L=0.6 and a diode has 32 units. Every branch is nf units, so the
+* weights are exact ratios of fingers. The unit is small because the 80 units of branches on
+* each diode node set its time constant, at the cost of about 2 % current sigma on an output side.
+XD0P F0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=19.2 L=0.6 nf=32 ad=2.784 as=2.958 pd=28.48 ps=30.26  ; 32 units, so an output side of 20 units carries 5/8 of the folder current
+XD0N F0N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=19.2 L=0.6 nf=32 ad=2.784 as=2.958 pd=28.48 ps=30.26
+XD1P F1P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=19.2 L=0.6 nf=32 ad=2.784 as=2.958 pd=28.48 ps=30.26
+XD1N F1N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=19.2 L=0.6 nf=32 ad=2.784 as=2.958 pd=28.48 ps=30.26
+XD2P F2P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=19.2 L=0.6 nf=32 ad=2.784 as=2.958 pd=28.48 ps=30.26
+XD2N F2N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=19.2 L=0.6 nf=32 ad=2.784 as=2.958 pd=28.48 ps=30.26
+XD3P F3P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=19.2 L=0.6 nf=32 ad=2.784 as=2.958 pd=28.48 ps=30.26
+XD3N F3N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=19.2 L=0.6 nf=32 ad=2.784 as=2.958 pd=28.48 ps=30.26
 
 * AVG_EN complement
 XIP AVG_ENB AVG_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN AVG_ENB AVG_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * neighbour gate selection
-* With AVG_EN low the neighbour branches take NREP, the diode voltage at the output common
-* mode, so that they keep their current and mismatch and lose only the neighbour signal.
-* The gates carry no current, so single nfet switches pass these 0.6 V levels.
+* With AVG_EN low the neighbour gates are pulled to VSS, so that the neighbour branches add
+* neither signal nor mismatch, and the bias lowers the comparator ICC by the common mode that
+* they carried. The gates carry no current, so single nfet switches pass these 0.6 V levels.
 XE0P F0P AVG_EN B0P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; a few kohm against about 50 fF of neighbour gates
-XR0P NREP AVG_ENB B0P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR0P VSS AVG_ENB B0P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE0N F0N AVG_EN B0N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR0N NREP AVG_ENB B0N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR0N VSS AVG_ENB B0N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE1P F1P AVG_EN B1P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1P NREP AVG_ENB B1P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR1P VSS AVG_ENB B1P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE1N F1N AVG_EN B1N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1N NREP AVG_ENB B1N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR1N VSS AVG_ENB B1N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE2P F2P AVG_EN B2P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR2P NREP AVG_ENB B2P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR2P VSS AVG_ENB B2P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE2N F2N AVG_EN B2N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR2N NREP AVG_ENB B2N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR2N VSS AVG_ENB B2N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE3P F3P AVG_EN B3P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR3P NREP AVG_ENB B3P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR3P VSS AVG_ENB B3P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XE3N F3N AVG_EN B3N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR3N NREP AVG_ENB B3N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR3N VSS AVG_ENB B3N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output 0, own branches on F and neighbour branches on B
 X0PF0 O0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=0.6 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46

@@ -54,8 +54,11 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
      - Opening the neighbour branches for the correction factor drops the output current from 50 to 30 uA a
        side and changes the network mismatch, so the factor read about 1.04.
      - high
-     - AVG_EN low moves the neighbour-branch gates to the replica bias NREP; currents and mismatch stay.
-     - ``correction_factor``; ``core_dc`` prints the output common mode with AVG_EN high and low.
+     - AVG_EN low pulls the neighbour-branch gates to VSS, and the bias lowers the fine comparators' ICC
+       by the common mode that those branches carried (12 of 20 units), so the comparator margin is the
+       same in both states and only the neighbour signal and mismatch go (see row S3).
+     - ``correction_factor``; ``core_dc`` prints ``output_cm_on_ua`` and ``output_cm_off_ua``
+       (16.0 and 9.6 uA on seed 1 at typical, schematic).
    * - 7
      - A gate of nfet_01v8 and pfet_01v8 is at or below threshold from 0.8 V to 1.1 V at 1.62 V and
        slow_cold, so 150 ohm is out of reach.
@@ -90,12 +93,65 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
      - A ramp that moves 0.51 LSB a sample cannot show latency, because a one-cycle slip looks like a
        0.5 LSB offset.
      - medium
-     - ``ramp_fast`` steps from 1.305 V to 0.795 V before the ramp as a latency marker.
+     - ``ramp_fast`` steps between the centres of codes 56 and 8, both ways, before the ramp as latency
+       markers (see row S1).
      - ``ramp_fast.latency_cycles``; ``tests/test_codes_post.py`` checks that one more register stage reads
-       as one more cycle.
+       as one more cycle and that the worse of the two steps is taken in either order.
    * - 13
      - The CPU time was estimated at optimistic rates; with about 1,200 devices a fast ramp takes 8 to 16
        minutes and a slow ramp 10 to 24 minutes a corner.
      - medium
      - The encoder runs in ``d_cosim``, not as transistors; the CPU time of each testbench is recorded.
+       With about 1,100 devices a fast ramp takes 20 to 25 CPU minutes a corner, more than estimated; the
+       transient runs with ``xtrtol=7``, because ngspice otherwise forces ``trtol=1`` with XSPICE devices
+       and the run time doubles.
      - The CI run and the bench times in ``README.md``.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave four more cases. Each was checked against the
+circuits and benches as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - S1
+     - A latency step from 1.305 V to 0.795 V is 65.3 LSB, two whole fold cycles and 1.3 LSB, so the fine
+       position hardly moves; a fine path that has not settled still gives the expected code from the
+       coarse comparators, and the latency row passes.
+     - high
+     - The markers step 1.5 fold cycles, between the centres of codes 56 and 8, down and then up, so all
+       sixteen fine comparators change; latency counts until the word is within one code of the marker
+       and is the worse of the two steps.
+     - ``ramp_fast.latency_cycles``; ``test_coarse_only_marker_not_seen``,
+       ``test_worst_marker_is_the_first`` and ``test_worst_marker_is_the_second`` in
+       ``tests/test_codes_post.py``.
+   * - S2
+     - The crossing-error budget counts one device of each pair; with both devices, about 20 um2 a device
+       gives 0.23 LSB of sigma and a worst crossing near 0.87 LSB against 0.75.
+     - high
+     - Not fixed yet: the pairs are still first-cut. The case held: seeds 1 to 3 at typical give
+       0.97 to 1.39 LSB on the schematic.
+     - ``crossing_error`` (pending).
+   * - S3
+     - With AVG_EN low the neighbour branches kept conducting at a replica bias, so their mismatch stayed
+       while the signal slope fell, and poorer neighbour mirrors raised the correction factor.
+     - high
+     - AVG_EN low turns the neighbour branches off, and a switched 8-unit part of the ICC replica takes
+       their common mode out of the fine comparators' ICC; the coarse comparators have an ICC gate of
+       their own, because the coarse pair common mode does not change.
+     - ``correction_factor`` (pending: 1.17 mean of seeds 1 to 3 at typical, schematic).
+   * - S4
+     - Fine outputs sink current from the comparators while a coarse pair without a mirror sources it, so
+       one comparator cell with one ICC polarity cannot serve both.
+     - high
+     - Already handled as built: the coarse pair ends in an nfet mirror like the network, every comparator
+       input is sunk by the stage before it, and ICC is a pfet source.
+     - ``convert.code_error_max`` and ``ramp_fast`` (the coarse bits decide the fold of every code).

@@ -61,21 +61,23 @@ def run_post(folder):
     return result.returncode, figures, result.stdout + result.stderr
 
 
-def ramp_samples(codes, settle=6, marker_at=8):
-    """Settling samples at 63 (over), the marker at 0 (under) from 'marker_at', then the ramp."""
-    words = []
-    for k in range(marker_at):
-        words.append((63, 0, 1))
-    for k in range(settle):
-        words.append((0, 1, 0))
+def ramp_samples(codes, settle=4, marker_at=8):
+    """Settling samples at 56, the markers at 8 and back at 56 four samples each from
+    'marker_at', 'settle' samples at 0 (under), then the ramp."""
+    words = [(56, 0, 0)] * marker_at + [(8, 0, 0)] * 4 + [(56, 0, 0)] * 4
+    words += [(0, 1, 0)] * settle
     for code in codes:
         words.append((code, 1 if code == 0 else 0, 0))
     return words
 
 
+RAMP_FIRST = 20
+
+
 def ramp_setup(ramp_first, count):
-    return {"mode": "ramp", "vdd": VDD, "period": PERIOD, "marker_edge": 8, "marker_code": 0,
-            "ramp_first_edge": ramp_first, "ramp_samples": count}
+    return {"mode": "ramp", "vdd": VDD, "period": PERIOD, "marker_edges": "8 12",
+            "marker_codes": "8 56", "marker_tolerance": 1, "ramp_first_edge": ramp_first,
+            "ramp_samples": count}
 
 
 class RampTests(unittest.TestCase):
@@ -88,7 +90,7 @@ class RampTests(unittest.TestCase):
 
     def check(self, codes, delay=1.3e-9, stretch=0):
         words = ramp_samples(codes)
-        write_run(self.folder, words, ramp_setup(14, len(codes)), delay=delay, stretch=stretch)
+        write_run(self.folder, words, ramp_setup(RAMP_FIRST, len(codes)), delay=delay, stretch=stretch)
         return run_post(self.folder)
 
     def test_clean_ramp(self):
@@ -128,16 +130,72 @@ class RampTests(unittest.TestCase):
     def test_marker_never_seen(self):
         print("codes_post: a converter stuck at 63 shows no marker")
         words = [(63, 0, 1)] * 150
-        write_run(self.folder, words, ramp_setup(14, 128))
+        write_run(self.folder, words, ramp_setup(RAMP_FIRST, 128))
         status, figures, text = run_post(self.folder)
         self.assertEqual(status, 0, text)
         self.assertGreaterEqual(figures["latency_cycles"], 4)
         self.assertEqual(figures["missing_codes"], 63)
 
+    def markers_read(self, down, up):
+        """The word reads 'down' for the four samples after the downward step and 'up' for the
+        four after the upward step, then the ramp follows."""
+        words = [(56, 0, 0)] * 8 + [down] * 4 + [up] * 4 + [(0, 1, 0)] * 4
+        words += [(code // 2, 0, 0) for code in range(128)]
+        write_run(self.folder, words, ramp_setup(RAMP_FIRST, 128))
+        status, figures, text = run_post(self.folder)
+        self.assertEqual(status, 0, text)
+        return figures
+
+    def test_marker_within_tolerance(self):
+        print("codes_post: markers read one code off still mark the latency")
+        figures = self.markers_read((9, 0, 0), (55, 0, 0))
+        self.assertAlmostEqual(figures["latency_cycles"], 1.13, delta=0.02)
+
+    def test_marker_two_codes_off(self):
+        print("codes_post: a marker read two codes off is not seen")
+        figures = self.markers_read((10, 0, 0), (56, 0, 0))
+        self.assertGreaterEqual(figures["latency_cycles"], 4)
+        self.assertEqual(figures["missing_codes"], 0)
+
+    def test_coarse_only_marker_not_seen(self):
+        print("codes_post: a fine path stuck at its last position misses the downward marker")
+        # The fine position of code 56 with the coarse bits of code 8 encodes as 0 with UNDER
+        figures = self.markers_read((0, 1, 0), (56, 0, 0))
+        self.assertGreaterEqual(figures["latency_cycles"], 4)
+
+    def slow_markers(self, first_late, second_late):
+        """Each marker's first 'late' samples still read the code before it."""
+        words = [(56, 0, 0)] * 8
+        words += [(56, 0, 0)] * first_late + [(8, 0, 0)] * (4 - first_late)
+        words += [(8, 0, 0)] * second_late + [(56, 0, 0)] * (4 - second_late)
+        words += [(0, 1, 0)] * 4 + [(code // 2, 0, 0) for code in range(128)]
+        write_run(self.folder, words, ramp_setup(RAMP_FIRST, 128))
+        return run_post(self.folder)
+
+    def test_worst_marker_is_the_second(self):
+        print("codes_post: downward step 1 cycle late, upward step 2 cycles late")
+        status, figures, text = self.slow_markers(1, 2)
+        self.assertEqual(status, 0, text)
+        self.assertAlmostEqual(figures["latency_cycles"], 3.13, delta=0.02)
+
+    def test_worst_marker_is_the_first(self):
+        print("codes_post: downward step 2 cycles late, upward step 1 cycle late")
+        status, figures, text = self.slow_markers(2, 1)
+        self.assertEqual(status, 0, text)
+        self.assertAlmostEqual(figures["latency_cycles"], 3.13, delta=0.02)
+
+    def test_unequal_marker_lists_fail(self):
+        print("codes_post: two marker edges with one marker code must fail")
+        setup = ramp_setup(RAMP_FIRST, 128)
+        setup["marker_codes"] = "8"
+        write_run(self.folder, ramp_samples([code // 2 for code in range(128)]), setup)
+        status, figures, text = run_post(self.folder)
+        self.assertNotEqual(status, 0, text)
+
     def test_stuck_at_marker_code_fails(self):
         print("codes_post: a converter stuck at the marker code must not pass latency")
-        words = [(0, 1, 0)] * 150
-        write_run(self.folder, words, ramp_setup(14, 128))
+        words = [(8, 0, 0)] * 150
+        write_run(self.folder, words, ramp_setup(RAMP_FIRST, 128))
         status, figures, text = run_post(self.folder)
         self.assertNotEqual(status, 0, text)
         self.assertNotIn("latency_cycles", figures)
@@ -224,7 +282,7 @@ class BrokenInputTests(unittest.TestCase):
     def test_unknown_mode(self):
         print("codes_post: setup with an unknown mode")
         codes = [code // 2 for code in range(128)]
-        setup = ramp_setup(14, 128)
+        setup = ramp_setup(RAMP_FIRST, 128)
         setup["mode"] = "sweep"
         write_run(self.folder, ramp_samples(codes), setup)
         self.assert_fails()
@@ -234,7 +292,7 @@ class BrokenInputTests(unittest.TestCase):
         codes = [code // 2 for code in range(128)]
         # Sample 30 of the ramp is read 1.5 cycles after its edge (latency 1.13 + 0.5)
         instant = FIRST_EDGE + (14 + 30) * PERIOD + 1.63 * PERIOD
-        write_run(self.folder, ramp_samples(codes), ramp_setup(14, 128), glitch=round(instant / 0.05e-9) * 0.05e-9)
+        write_run(self.folder, ramp_samples(codes), ramp_setup(RAMP_FIRST, 128), glitch=round(instant / 0.05e-9) * 0.05e-9)
         self.assert_fails()
 
 

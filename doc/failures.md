@@ -66,3 +66,48 @@ Fix: the dummies were trimmed against the real clock generator edges into the re
 
 Cause: with CLK starting high the hold node began near 0.1 V, and the core's inner nodes took more than 10 ns to recover, which corrupted the first step.
 Fix: CLK is held low from the operating point, so the switch tracks from the start.
+
+## Core DC sweep ran 70 to 160 Newton iterations a point
+
+Cause: each sweep point of `core_dc` started the comparator SR latches, which hold their state with both inputs low, half way between their states, and the solver fell back to gmin stepping; the bias loops added more iterations.
+Fix: `core_dc` sets a nodeset on every SR latch; the iteration limits and gmin stay raised for the bias loops.
+
+## Core settled too slowly for the second cycle
+
+Cause: with 30 uA tails the folding nodes and the network diodes did not settle within the 8.8 ns that the comparators allow, and the codes of the first fast-mode convert run were up to 10 codes off at typical.
+Fix: 60 uA tails, cascodes at 1 uA/um, and network diodes at 32 units with an output common mode of about 15 uA.
+
+## Tail gate kicked on every input step
+
+Cause: the folder tails couple each input step into NBT through their drain overlap, and a W=20 L=4 diode let the kick decay over several cycles.
+Fix: the NBT diode runs at four times that current density, and NBT carries about 64 pF of lvt nfet decoupling, so the kick stays below 1 mV.
+
+## Common-mode sources with no headroom for clamps
+
+Cause: clamp devices across the common-mode sources took the drain voltage that the cascodes needed, and the folding nodes left saturation at slow_hot.
+Fix: the clamps were removed; the common-mode sources give 4.9 It and leave 0.4 It a side, which keeps every folding node in saturation.
+
+## Input coupling into the folding nodes
+
+Cause: the gate-drain capacitance of the wide pairs coupled the input step into the folding nodes, which then took several nanoseconds to recover.
+Fix: the cascodes were sized for 1 uA/um so that the folding nodes have low impedance, and the common-mode source gate carries 5 pF of decoupling on PCAS.
+
+## First ICC replica 8 % to 14 % low
+
+Cause: the comparator input sources were set from a tail copy alone, which missed the part of the core output common mode that comes from the source and cascode drain voltages, so the sources were short of the sink current at slow_hot.
+Fix: a 20/49 replica of a whole folder side with a network diode gives the output common mode, and 4.5 uA from NBT is added; the margin is at least 2 uA at every locked corner.
+
+## A 0.3 It margin failed at slow_hot
+
+Cause: with It = 60 uA and 0.3 It left a side, the folding node at slow_hot left the cascode without enough current to follow a full fold in 8.8 ns.
+Fix: the common-mode sources give 4.9 It, leaving 0.4 It.
+
+## Supply current bench read the slow mode before the bias had settled
+
+Cause: `mode_current` switched SPEED inside one transient. The common-mode source gates (tens of picofarads of 1100 um2 pfets) and NBT with its decoupling follow a SPEED change with a time constant of about 0.5 us in slow mode, so the slow-mode average still held fast-mode current and the ratio read 0.445 (0.339 even 1.3 us after the change). A second analysis with `alterparam` and `reset`, or `alter` and a second `tran`, voids the run, because the co-simulated encoder cannot be restarted ("mismatched XSPICE/co-simulator input counts").
+Fix: `cells/adc.spice` splits the converter into `adc_analog` and the encoder, and `mode_current` drives `adc_analog` alone, each mode from its own operating point with `alterparam` and `reset` between them. The mode change itself takes about 3 us to settle within 1 %, which the datasheet must state.
+
+## Latency marker missed with a late word
+
+Cause: `codes_post` returned the four-cycle window as the latency when the marker code was never read, and then read every ramp sample four cycles late, past the end of the record, so the post failed and no ramp figure was given.
+Fix: the ramp is read one register stage late when no marker is seen, the record runs five cycles past the last sample, and the marker code is accepted within one code.
