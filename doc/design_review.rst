@@ -58,7 +58,7 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
        by the common mode that those branches carried (12 of 20 units), so the comparator margin is the
        same in both states and only the neighbour signal and mismatch go (see row S3).
      - ``correction_factor``; ``core_dc`` prints ``output_cm_on_ua`` and ``output_cm_off_ua``
-       (16.0 and 9.6 uA on seed 1 at typical, schematic).
+       (15.65 and 9.37 uA, means of seeds 1 to 20 at typical, schematic).
    * - 7
      - A gate of nfet_01v8 and pfet_01v8 is at or below threshold from 0.8 V to 1.1 V at 1.62 V and
        slow_cold, so 150 ohm is out of reach.
@@ -102,9 +102,9 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
        minutes and a slow ramp 10 to 24 minutes a corner.
      - medium
      - The encoder runs in ``d_cosim``, not as transistors; the CPU time of each testbench is recorded.
-       With about 1,100 devices a fast ramp takes 20 to 25 CPU minutes a corner, more than estimated; the
-       transient runs with ``xtrtol=7``, because ngspice otherwise forces ``trtol=1`` with XSPICE devices
-       and the run time doubles.
+       With about 1,100 devices a fast ramp takes 21 to 25 minutes a corner and a slow ramp 27 to 31, more
+       than estimated; the transient runs with ``xtrtol=7``, because ngspice otherwise forces ``trtol=1``
+       with XSPICE devices and the run time doubles. The whole sign-off run takes 66 minutes on 8 cores.
      - The CI run and the bench times in ``README.md``.
 
 Second review
@@ -137,8 +137,8 @@ circuits and benches as built.
      - The crossing-error budget counts one device of each pair; with both devices, about 20 um2 a device
        gives 0.23 LSB of sigma and a worst crossing near 0.87 LSB against 0.75.
      - high
-     - Not fixed yet: the pairs are still first-cut. The case held: seeds 1 to 3 at typical give
-       0.97 to 1.39 LSB on the schematic.
+     - Not fixed yet: the pairs are still first-cut. The case held: seeds 1 to 20 at typical give
+       0.74 to 1.56 LSB on the schematic.
      - ``crossing_error`` (pending).
    * - S3
      - With AVG_EN low the neighbour branches kept conducting at a replica bias, so their mismatch stayed
@@ -147,7 +147,7 @@ circuits and benches as built.
      - AVG_EN low turns the neighbour branches off, and a switched 8-unit part of the ICC replica takes
        their common mode out of the fine comparators' ICC; the coarse comparators have an ICC gate of
        their own, because the coarse pair common mode does not change.
-     - ``correction_factor`` (pending: 1.17 mean of seeds 1 to 3 at typical, schematic).
+     - ``correction_factor`` (pending: 1.146, mean of seeds 1 to 20 at typical, schematic).
    * - S4
      - Fine outputs sink current from the comparators while a coarse pair without a mirror sources it, so
        one comparator cell with one ICC polarity cannot serve both.

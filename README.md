@@ -26,7 +26,7 @@ VREFT, VREFB -> ladder -> folder and coarse taps     IREF, SPEED -> bias     CLK
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run signoff/orrfoldsense.toml` on this revision: the locked corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C), slow_hot (ss, 1.62 V, 100 C, high R and C) and fast_cold (ff, 1.98 V, -20 C, low R and C), and `core_dc` runs 20 fixed mismatch seeds at typical. The encoder runs as RTL in `d_cosim`, so no figure counts its supply current. A row marked unmet is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run signoff/orrfoldsense.toml` in the CI run of this revision: the locked corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C), slow_hot (ss, 1.62 V, 100 C, high R and C) and fast_cold (ff, 1.98 V, -20 C, low R and C), and `core_dc` runs 20 fixed mismatch seeds at typical. The encoder runs as RTL in `d_cosim`, so no figure counts its supply current. A row marked unmet is listed in `signoff/pending` with its reason.
 
 After a change of SPEED the bias takes about 3 us to settle within 1 % (the common-mode source gates and NBT carry tens of picofarads), so `mode_current` simulates each mode from its own operating point.
 
@@ -71,15 +71,15 @@ Minutes from the start of each run to its last file, summed over the runs of a b
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| ramp_fast | 4 | 116 | 32 |
-| ramp_slow | 4 | 119 | 31 |
+| ramp_fast | 4 | 93 | 25 |
+| ramp_slow | 4 | 114 | 31 |
 | ramp_150 | 1 | 21 | 21 |
-| convert | 4 | 68 | 19 |
-| mode_current | 4 | 28 | 8 |
+| convert | 4 | 50 | 14 |
+| mode_current | 4 | 26 | 7 |
 | th_settle | 4 | 3 | 1 |
-| core_dc | 20 | 162 | 9 |
+| core_dc | 20 | 145 | 8 |
 
-The whole `signoff run` took 74 minutes on 8 cores.
+These are the times of the CI run (`.ci/run` on a clean clone of this revision), whose `signoff run` took 66 minutes (3977 s) on 8 cores and ended SIGNOFF OPEN; the figures above are that run's.
 
 ## Pins
 
