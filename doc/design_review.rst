@@ -21,8 +21,9 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
      - high
      - Eight pairs a folder (m = -2 to 5) on a 32-segment ladder from -32 to 96 LSB
        (VREFB 0.55 V, VREFT 1.55 V), in ``cells/folder.spice``, ``cells/core.spice`` and ``cells/ladder.spice``.
-     - ``core_dc.crossing_error_max_lsb`` (nominal run at each corner with ``signoff sim``),
-       ``ramp_fast.missing_codes`` and ``convert.code_error_max`` at slow_hot.
+     - ``ramp_fast.missing_codes`` (0 at every corner) and ``convert.code_error_max`` (at most 1 at every
+       corner) in the CI run; a nominal ``core_dc`` at each corner was run only on an earlier version of
+       the cells and is not repeated for these.
    * - 2
      - Errors referred through one pair's gm understate them by about 2.4, because neighbouring pairs
        125 mV apart still steer and flatten the composite slope.
@@ -48,7 +49,8 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
        doubles the mirror error.
      - high
      - One nfet mirror stage with the averaging and interpolation weights merged in twelfths
-       (``cells/network.spice``), network common mode near 0.3 It a side.
+       (``cells/network.spice``); the network output common mode is about 15.7 uA a side at It = 60 uA, about
+       0.26 It (``core_dc.output_cm_on_ua``, mean of seeds 1 to 20).
      - ``crossing_error`` on seeds 1 to 20; ``convert.code_error_max`` and ``ramp_fast`` at 100 MS/s.
    * - 6
      - Opening the neighbour branches for the correction factor drops the output current from 50 to 30 uA a
@@ -74,8 +76,9 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
      - With 1 pF of hold capacitor and about 1.3 pF of gates from 50 ohm the time constant is about 0.45 ns
        before the eight pairs add more.
      - medium
-     - 0.5 pF cap_mim_m3_1 hold capacitor, switch sized for at most 130 ohm.
-     - ``th_settle.tau_ns``.
+     - 0.5 pF cap_mim_m3_1 hold capacitor; the real gate load is about 2.5 pF, so the switch is a 120 um
+       nfet_01v8_lvt with a 260 um pfet_01v8_lvt (13.5 to 25.1 ohm at typical).
+     - ``th_settle.tau_ns``: 0.310 ns at typical and 0.450 ns at slow_cold in the CI run.
    * - 10
      - A model built from DC crossings alone misses the hold step; 1 mV of step gives about 16 differing
        ramp samples against the 4 allowed.

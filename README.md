@@ -26,9 +26,9 @@ VREFT, VREFB -> ladder -> folder and coarse taps     IREF, SPEED -> bias     CLK
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run signoff/orrfoldsense.toml` in the CI run of this revision: the locked corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C), slow_hot (ss, 1.62 V, 100 C, high R and C) and fast_cold (ff, 1.98 V, -20 C, low R and C), and `core_dc` runs 20 fixed mismatch seeds at typical. The encoder runs as RTL in `d_cosim`, so no figure counts its supply current. A row marked unmet is listed in `signoff/pending` with its reason.
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run signoff/orrfoldsense.toml` in the CI run (`.ci/run` on a clean clone) of commit 75a21a4; later commits change only this text, `doc/` and the reasons in `signoff/pending`: the locked corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C), slow_hot (ss, 1.62 V, 100 C, high R and C) and fast_cold (ff, 1.98 V, -20 C, low R and C), and `core_dc` runs 20 fixed mismatch seeds at typical. The encoder runs as RTL in `d_cosim`, so no figure counts its supply current. A row marked unmet is listed in `signoff/pending` with its reason.
 
-After a change of SPEED the bias takes about 3 us to settle within 1 % (the common-mode source gates and NBT carry tens of picofarads), so `mode_current` simulates each mode from its own operating point.
+After a change of SPEED the bias settles slowly, because the common-mode source gates and NBT carry tens of picofarads. One transient at typical (schematic, an earlier `mode_current` deck run with `signoff sim`) read 2.26 mA 0.64 us to 0.96 us after a change to slow mode and 1.43 mA 1.28 us to 1.6 us after it, against 1.10 mA settled: a time constant of about 0.5 us, so about 3 us to settle within 1 % by extrapolation, not by a run. `mode_current` therefore simulates each mode from its own operating point.
 
 ### Rows of the specification
 
@@ -67,7 +67,7 @@ After a change of SPEED the bias takes about 3 us to settle within 1 % (the comm
 
 ### Run time of each bench
 
-Minutes from the start of each run to its last file, summed over the runs of a bench; every run is one single-threaded ngspice process, one a core, so these are close to CPU minutes.
+Wall minutes from the start of each run (its deck file) to its last file, summed over the runs of a bench. Every run is one single-threaded ngspice process and the run used 8 cores with at most 8 runs at once, so these should be near the CPU minutes; CPU time itself was not read.
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
@@ -79,7 +79,7 @@ Minutes from the start of each run to its last file, summed over the runs of a b
 | th_settle | 4 | 3 | 1 |
 | core_dc | 20 | 145 | 8 |
 
-These are the times of the CI run (`.ci/run` on a clean clone of this revision), whose `signoff run` took 66 minutes (3977 s) on 8 cores and ended SIGNOFF OPEN; the figures above are that run's.
+These are the times of the CI run on commit 75a21a4, whose `signoff run` took 66 minutes (3977 s) on 8 cores and ended SIGNOFF OPEN; the figures above are that run's.
 
 ## Pins
 

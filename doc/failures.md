@@ -80,17 +80,12 @@ Fix: 60 uA tails, cascodes at 1 uA/um, and network diodes at 32 units with an ou
 ## Tail gate kicked on every input step
 
 Cause: the folder tails couple each input step into NBT through their drain overlap, and a W=20 L=4 diode let the kick decay over several cycles.
-Fix: the NBT diode runs at four times that current density, and NBT carries about 64 pF of lvt nfet decoupling, so the kick stays below 1 mV.
+Fix: the NBT diode runs at four times that current density, and NBT carries about 64 pF of lvt nfet decoupling, which halves the kick; PCAS carries 5 pF to hold the cascode gates while the folding nodes swing.
 
 ## Common-mode sources with no headroom for clamps
 
 Cause: clamp devices across the common-mode sources took the drain voltage that the cascodes needed, and the folding nodes left saturation at slow_hot.
 Fix: the clamps were removed; the common-mode sources give 4.9 It and leave 0.4 It a side, which keeps every folding node in saturation.
-
-## Input coupling into the folding nodes
-
-Cause: the gate-drain capacitance of the wide pairs coupled the input step into the folding nodes, which then took several nanoseconds to recover.
-Fix: the cascodes were sized for 1 uA/um so that the folding nodes have low impedance, and the common-mode source gate carries 5 pF of decoupling on PCAS.
 
 ## First ICC replica 8 % to 14 % low
 
@@ -104,8 +99,8 @@ Fix: the common-mode sources give 4.9 It, leaving 0.4 It.
 
 ## Supply current bench read the slow mode before the bias had settled
 
-Cause: `mode_current` switched SPEED inside one transient. The common-mode source gates (tens of picofarads of 1100 um2 pfets) and NBT with its decoupling follow a SPEED change with a time constant of about 0.5 us in slow mode, so the slow-mode average still held fast-mode current and the ratio read 0.445 (0.339 even 1.3 us after the change). A second analysis with `alterparam` and `reset`, or `alter` and a second `tran`, voids the run, because the co-simulated encoder cannot be restarted ("mismatched XSPICE/co-simulator input counts").
-Fix: `cells/adc.spice` splits the converter into `adc_analog` and the encoder, and `mode_current` drives `adc_analog` alone, each mode from its own operating point with `alterparam` and `reset` between them. The mode change itself takes about 3 us to settle within 1 %, which the datasheet must state.
+Cause: `mode_current` switched SPEED inside one transient. The common-mode source gates (tens of picofarads of 1100 um2 pfets) and NBT with its decoupling follow a SPEED change slowly, so the slow-mode average still held fast-mode current and the ratio read 0.445; a one-transient run at typical (schematic) still read 0.339 over 1.28 us to 1.6 us after the change, a time constant of about 0.5 us. A second analysis with `alterparam` and `reset`, or `alter` and a second `tran`, voids the run, because the co-simulated encoder cannot be restarted ("mismatched XSPICE/co-simulator input counts").
+Fix: `cells/adc.spice` splits the converter into `adc_analog` and the encoder, and `mode_current` drives `adc_analog` alone, each mode from its own operating point with `alterparam` and `reset` between them. By extrapolation from that time constant, not by a run, the mode change takes about 3 us to settle within 1 %, which the datasheet must state once a run measures it.
 
 ## Latency marker missed with a late word
 
