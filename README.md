@@ -79,7 +79,7 @@ Wall minutes from the start of each run (its deck file) to its last file, summed
 | th_settle | 4 | 3 | 1 |
 | core_dc | 20 | 145 | 8 |
 
-These are the times of the CI run on commit 75a21a4, whose `signoff run` took 66 minutes (3977 s) on 8 cores and ended SIGNOFF OPEN; the figures above are that run's.
+These are the times of the CI run on commit 75a21a4, whose `signoff run` took 66 minutes (3977 s) on 8 cores and ended SIGNOFF OPEN; the figures above are that run's. A second CI run, on commit 97ae12c (text changes only), gave the same figures in report.json, exited 0 and took 71 minutes (4267 s).
 
 ## Pins
 
