@@ -20,6 +20,10 @@ VEQ EQ 0 {vdd}
 VEQB EQB 0 0
 VBOOST BOOST 0 0
 
+* core equalizers open, as in hold
+VFEQ FEQ 0 0
+VFEQB FEQB 0 {vdd}
+
 * input
 VVIN VINS 0 1.05
 RVIN VINS VIN 50
@@ -27,7 +31,7 @@ RVIN VINS VIN 50
 * blocks
 XLADDER T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 0 ladder
 XBIAS IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VDD 0 bias
-XCORE VIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN NBT PCM PCAS
+XCORE VIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN FEQ FEQB NBT PCM PCAS
 + O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD 0 core
 
 * output current probes, positive when the core sinks

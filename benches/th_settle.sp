@@ -14,7 +14,7 @@ Vavg avg_en 0 {vdd}
 * hold CLK low so the switch tracks from the operating point on
 Vclk clk_src 0 0
 Rclk clk_src clk 50
-Xclock clk speed trk trkb eclk eq eqb boost vdd 0 clockgen
+Xclock clk speed trk trkb eclk eq eqb boost feq feqb vdd 0 clockgen
 
 * input steps ending at 0.8 V, 1.05 V and 1.3 V from both sides
 Vsrc src 0 PWL(0 1.3 5n 1.3 5.08n 0.8 15n 0.8 15.08n 1.05 25n 1.05 25.08n 1.3
@@ -33,7 +33,7 @@ Xladder vrefb
 Xbias iref speed avg_en nbt picc piccc pcm pcas vdd 0 bias
 Xcore vh vrefb
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ avg_en nbt pcm pcas
++ avg_en feq feqb nbt pcm pcas
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd 0 core
 Xcoarse1 vh t12 nbt vdd vdd vdd 0 coarse_pair

@@ -6,7 +6,7 @@
 + COARSE0 COARSE1 COARSE2 ECLK VDD VSS
 
 * clocks and bias
-Xclockgen CLK SPEED TRK TRKB ECLK EQ EQB BOOST VDD VSS clockgen
+Xclockgen CLK SPEED TRK TRKB ECLK EQ EQB BOOST FEQ FEQB VDD VSS clockgen
 Xbias IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VDD VSS bias
 
 * track-and-hold
@@ -16,7 +16,7 @@ Xth VIN VH TRK TRKB VDD VSS th
 Xladder VREFB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VREFT VSS ladder
 
 * folders and network
-Xcore VH VREFB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN NBT PCM PCAS
+Xcore VH VREFB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN FEQ FEQB NBT PCM PCAS
 + O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD VSS core
 
 * coarse pairs at 16, 32 and 48 LSB

@@ -1,6 +1,6 @@
 * Clock generator
 
-.subckt clockgen CLK SPEED TRK TRKB ECLK EQ EQB BOOST VDD VSS
+.subckt clockgen CLK SPEED TRK TRKB ECLK EQ EQB BOOST FEQ FEQB VDD VSS
 
 * input buffer
 XIN1N CLKN CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,6 +117,14 @@ XTD1P TRKB TRKP VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=6
 XTD2N TRK TRKR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XTD2P TRK TRKR VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
+* core equalize phase
+* FEQ follows the track phase, so the folding nodes and the network diode pairs are shorted
+* while the track-and-hold tracks and released at the sampling edge.
+XFE1N FEQ TRKN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFE1P FEQ TRKN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFE2N FEQB FEQ VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFE2P FEQB FEQ VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * encoder clock
 XEC1N ECLKN CLKI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEC1P ECLKN CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -127,5 +135,7 @@ XEC2P ECLK ECLKN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8
 Cw_EQ EQ VSS 60f
 Cw_EQB EQB VSS 60f
 Cw_BOOST BOOST VSS 60f
+Cw_FEQ FEQ VSS 40f
+Cw_FEQB FEQB VSS 40f
 
 .ends clockgen

@@ -3,7 +3,7 @@
 .subckt comparator INP INN EQ EQB BOOST PICC OUT VDD VSS
 
 * input current sources
-XICCP INP PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; the geometry of the bias ICC diode, 80 um2 for 0.18 uA of sigma; each side sources the core output common mode plus 4.5 uA
+XICCP INP PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; the geometry of the bias ICC diode, 80 um2 for 0.18 uA of sigma; each side sources the core output common mode plus 6.75 uA
 XICCN INN PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * bistable pair

@@ -1,11 +1,11 @@
 * Folder
 
-.subckt folder VIN R0 R1 R2 R3 R4 R5 R6 R7 NBT PCM PCAS OUTP OUTN VDD VSS
+.subckt folder VIN R0 R1 R2 R3 R4 R5 R6 R7 NBT PCM PCAS FEQB OUTP OUTN VDD VSS
 
 * input pairs, m = -2 .. 5 on R0 .. R7
 * The VIN side of even pairs goes to XN and of odd pairs to XP, so that
 * I(OUTP) - I(OUTN) rises through zero at R2.
-XA0 XN VIN S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  ; 20 um2, weak inversion at 30 uA a device
+XA0 XN VIN S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  ; 20 um2, near weak inversion at 45 uA a device
 XB0 XP R0 S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 XA1 XP VIN S1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 XB1 XN R1 S1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
@@ -23,27 +23,32 @@ XA7 XP VIN S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 p
 XB7 XN R7 S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 
 * tails
-XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16  ; 60 uA at twice the W/L of the NBT reference, 314 um2 for 0.19 mV of Vth sigma
-XT1 S1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
-XT2 S2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
-XT3 S3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
-XT4 S4 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
-XT5 S5 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
-XT6 S6 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
-XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16
+XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16  ; 90 uA at three times the W/L of the NBT reference, 470 um2 for 0.15 mV of Vth sigma
+XT1 S1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16
+XT2 S2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16
+XT3 S3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16
+XT4 S4 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16
+XT5 S5 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16
+XT6 S6 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16
+XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16
 
 * balance source
 * The balance tail sits under a pair device on R4 so that its Vds stays near that of the pair
 * tails, because a 1 V difference would shift its current by 1 % of It.
 XBC XP R4 SB VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
-XBT SB NBT VSS VSS sky130_fd_pr__nfet_01v8 W=56 L=5.6 nf=2 ad=8.12 as=16.24 pd=56.58 ps=113.16  ; matched to the tails
+XBT SB NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=3 ad=16.24 as=16.24 pd=113.16 ps=113.16  ; matched to the tails
 
 * common-mode sources
-XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5  ; 4.9 It, 1100 um2 at Vdsat 0.23 V, because their mismatch reaches F at 4.9 times It
+XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5  ; 4.9 It, 1100 um2 at Vdsat 0.28 V, because their mismatch reaches F at 4.9 times It
 XCN XN PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5
 
 * output cascodes
-XKP OUTP PCAS XP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  ; 1 uA/um at 0.4 It, near the weak-inversion gm without loading the folding node
+XKP OUTP PCAS XP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  ; 1.5 uA/um at 0.4 It, near the weak-inversion gm without loading the folding node
 XKN OUTN PCAS XN VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+
+* folding node equalizer
+* Shorts the folding nodes while the track-and-hold tracks, so that they start every
+* conversion from the same state and not from the previous sample.
+XEQF XP FEQB XN VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; about 300 ohm, a few mV against 0.3 It of fold current
 
 .ends folder
