@@ -3,18 +3,20 @@
 .subckt network F0P F0N F1P F1N F2P F2N F3P F3N AVG_EN FEQ O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD VSS
 
 * folder output diodes
-* The unit is W=0.45 L=2.1 and a diode has 32 units. Every branch is nf units, so the
-* weights are exact ratios of fingers. The unit runs at gm/Id of about 9, where a 0.95 um2 gate
+* The unit is W=0.45 L=2.1 and a diode has 32 units. Every branch is m units of the same
+* device, so the weights are exact ratios and every branch falls in the same model bin (the kit
+* bins a multi-finger device by its total width); mult=m gives each branch the threshold sigma of
+* its whole gate area. The unit runs at gm/Id of about 9, where a 0.95 um2 gate
 * gives about 0.6 % current sigma on an output side; the 112 units on each diode node then
 * settle with about 2 ns at It = 90 uA, which the diode equalizers turn into a gain.
-XD0P F0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=2.1 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16  ; 32 units, so an output side of 20 units carries 5/8 of the folder current
-XD0N F0N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=2.1 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
-XD1P F1P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=2.1 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
-XD1N F1N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=2.1 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
-XD2P F2P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=2.1 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
-XD2N F2N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=2.1 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
-XD3P F3P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=2.1 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
-XD3N F3N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=2.1 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
+XD0P F0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  ; 32 units, so an output side of 20 units carries 5/8 of the folder current
+XD0N F0N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XD1P F1P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XD1N F1N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XD2P F2P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XD2N F2N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XD3P F3P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XD3N F3N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * diode pair equalizers
 * Each folder's diode pair is shorted while the track-and-hold tracks, so the differential
@@ -51,203 +53,203 @@ XE3N F3N AVG_EN B3N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.
 XR3N VSS AVG_ENB B3N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output 0, own branches on F and neighbour branches on B
-X0PF0 O0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=2.1 nf=12 ad=0.783 as=0.9135 pd=8.88 ps=10.36
-X0PBm1 O0P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X0PB1 O0P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X0NF0 O0N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=2.1 nf=12 ad=0.783 as=0.9135 pd=8.88 ps=10.36
-X0NBm1 O0N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X0NB1 O0N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
+X0PF0 O0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X0PBm1 O0P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X0PB1 O0P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X0NF0 O0N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X0NBm1 O0N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X0NB1 O0N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 1, own branches on F and neighbour branches on B
-X1PF0 O1P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
-X1PF1 O1P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X1PBm1 O1P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X1PB1 O1P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X1PF0 O1P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1PF1 O1P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1PBm1 O1P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1PB1 O1P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1PB0 O1P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1PB2 O1P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X1NF0 O1N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
-X1NF1 O1N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X1NBm1 O1N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X1NB1 O1N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X1NF0 O1N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1NF1 O1N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1NBm1 O1N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1NB1 O1N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1NB0 O1N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1NB2 O1N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 2, own branches on F and neighbour branches on B
-X2PF0 O2P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X2PF1 O2P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X2PBm1 O2P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X2PB1 O2P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X2PB0 O2P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X2PB2 O2P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X2NF0 O2N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X2NF1 O2N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X2NBm1 O2N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X2NB1 O2N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X2NB0 O2N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X2NB2 O2N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
+X2PF0 O2P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2PF1 O2P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2PBm1 O2P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2PB1 O2P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2PB0 O2P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2PB2 O2P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2NF0 O2N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2NF1 O2N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2NBm1 O2N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2NB1 O2N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2NB0 O2N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X2NB2 O2N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 3, own branches on F and neighbour branches on B
-X3PF0 O3P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X3PF1 O3P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
+X3PF0 O3P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3PF1 O3P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3PBm1 O3P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3PB1 O3P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X3PB0 O3P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X3PB2 O3P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X3NF0 O3N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X3NF1 O3N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
+X3PB0 O3P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3PB2 O3P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3NF0 O3N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3NF1 O3N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3NBm1 O3N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3NB1 O3N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X3NB0 O3N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X3NB2 O3N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X3NB0 O3N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3NB2 O3N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 4, own branches on F and neighbour branches on B
-X4PF1 O4P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=2.1 nf=12 ad=0.783 as=0.9135 pd=8.88 ps=10.36
-X4PB0 O4P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X4PB2 O4P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X4NF1 O4N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=2.1 nf=12 ad=0.783 as=0.9135 pd=8.88 ps=10.36
-X4NB0 O4N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X4NB2 O4N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
+X4PF1 O4P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X4PB0 O4P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X4PB2 O4P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X4NF1 O4N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X4NB0 O4N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X4NB2 O4N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 5, own branches on F and neighbour branches on B
-X5PF1 O5P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
-X5PF2 O5P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X5PB0 O5P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X5PB2 O5P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X5PF1 O5P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5PF2 O5P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5PB0 O5P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5PB2 O5P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5PB1 O5P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5PB3 O5P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X5NF1 O5N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
-X5NF2 O5N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X5NB0 O5N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X5NB2 O5N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X5NF1 O5N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5NF2 O5N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5NB0 O5N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5NB2 O5N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5NB1 O5N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5NB3 O5N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 6, own branches on F and neighbour branches on B
-X6PF1 O6P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X6PF2 O6P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X6PB0 O6P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X6PB2 O6P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X6PB1 O6P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X6PB3 O6P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X6NF1 O6N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X6NF2 O6N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X6NB0 O6N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X6NB2 O6N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X6NB1 O6N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X6NB3 O6N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
+X6PF1 O6P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6PF2 O6P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6PB0 O6P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6PB2 O6P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6PB1 O6P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6PB3 O6P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6NF1 O6N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6NF2 O6N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6NB0 O6N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6NB2 O6N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6NB1 O6N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X6NB3 O6N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 7, own branches on F and neighbour branches on B
-X7PF1 O7P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X7PF2 O7P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
+X7PF1 O7P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7PF2 O7P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7PB0 O7P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7PB2 O7P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X7PB1 O7P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X7PB3 O7P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X7NF1 O7N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X7NF2 O7N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
+X7PB1 O7P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7PB3 O7P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7NF1 O7N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7NF2 O7N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7NB0 O7N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7NB2 O7N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X7NB1 O7N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X7NB3 O7N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X7NB1 O7N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7NB3 O7N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 8, own branches on F and neighbour branches on B
-X8PF2 O8P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=2.1 nf=12 ad=0.783 as=0.9135 pd=8.88 ps=10.36
-X8PB1 O8P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X8PB3 O8P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X8NF2 O8N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=2.1 nf=12 ad=0.783 as=0.9135 pd=8.88 ps=10.36
-X8NB1 O8N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X8NB3 O8N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
+X8PF2 O8P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X8PB1 O8P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X8PB3 O8P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X8NF2 O8N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X8NB1 O8N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X8NB3 O8N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 9, own branches on F and neighbour branches on B
-X9PF2 O9P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
-X9PF3 O9P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X9PB1 O9P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X9PB3 O9P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X9PF2 O9P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9PF3 O9P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9PB1 O9P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9PB3 O9P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9PB2 O9P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9PB4 O9P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X9NF2 O9N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
-X9NF3 O9N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X9NB1 O9N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X9NB3 O9N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X9NF2 O9N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9NF3 O9N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9NB1 O9N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9NB3 O9N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9NB2 O9N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9NB4 O9N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 10, own branches on F and neighbour branches on B
-X10PF2 O10P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X10PF3 O10P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X10PB1 O10P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X10PB3 O10P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X10PB2 O10P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X10PB4 O10P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X10NF2 O10N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X10NF3 O10N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X10NB1 O10N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X10NB3 O10N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X10NB2 O10N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X10NB4 O10N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
+X10PF2 O10P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10PF3 O10P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10PB1 O10P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10PB3 O10P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10PB2 O10P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10PB4 O10P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10NF2 O10N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10NF3 O10N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10NB1 O10N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10NB3 O10N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10NB2 O10N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X10NB4 O10N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 11, own branches on F and neighbour branches on B
-X11PF2 O11P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X11PF3 O11P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
+X11PF2 O11P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11PF3 O11P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11PB1 O11P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11PB3 O11P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X11PB2 O11P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X11PB4 O11P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X11NF2 O11N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X11NF3 O11N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
+X11PB2 O11P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11PB4 O11P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11NF2 O11N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11NF3 O11N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11NB1 O11N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11NB3 O11N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X11NB2 O11N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X11NB4 O11N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X11NB2 O11N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11NB4 O11N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 12, own branches on F and neighbour branches on B
-X12PF3 O12P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=2.1 nf=12 ad=0.783 as=0.9135 pd=8.88 ps=10.36
-X12PB2 O12P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X12PB4 O12P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X12NF3 O12N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=5.4 L=2.1 nf=12 ad=0.783 as=0.9135 pd=8.88 ps=10.36
-X12NB2 O12N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
-X12NB4 O12N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2.1 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
+X12PF3 O12P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X12PB2 O12P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X12PB4 O12P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X12NF3 O12N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X12NB2 O12N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X12NB4 O12N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 13, own branches on F and neighbour branches on B
-X13PF3 O13P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
-X13PF4 O13P F0N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X13PB2 O13P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X13PB4 O13P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X13PF3 O13P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13PF4 O13P F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13PB2 O13P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13PB4 O13P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13PB3 O13P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13PB5 O13P B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X13NF3 O13N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
-X13NF4 O13N F0P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X13NB2 O13N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X13NB4 O13N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X13NF3 O13N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13NF4 O13N F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13NB2 O13N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13NB4 O13N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13NB3 O13N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13NB5 O13N B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 14, own branches on F and neighbour branches on B
-X14PF3 O14P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X14PF4 O14P F0N VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X14PB2 O14P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X14PB4 O14P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X14PB3 O14P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X14PB5 O14P B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X14NF3 O14N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X14NF4 O14N F0P VSS VSS sky130_fd_pr__nfet_01v8 W=2.7 L=2.1 nf=6 ad=0.3915 as=0.522 pd=4.44 ps=5.92
-X14NB2 O14N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X14NB4 O14N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X14NB3 O14N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
-X14NB5 O14N B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=2.1 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
+X14PF3 O14P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14PF4 O14P F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14PB2 O14P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14PB4 O14P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14PB3 O14P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14PB5 O14P B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14NF3 O14N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14NF4 O14N F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=6 m=6 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14NB2 O14N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14NB4 O14N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14NB3 O14N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X14NB5 O14N B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * output 15, own branches on F and neighbour branches on B
-X15PF3 O15P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X15PF4 O15P F0N VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
+X15PF3 O15P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15PF4 O15P F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15PB2 O15P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15PB4 O15P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X15PB3 O15P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X15PB5 O15P B1N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X15NF3 O15N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X15NF4 O15N F0P VSS VSS sky130_fd_pr__nfet_01v8 W=4.05 L=2.1 nf=9 ad=0.6525 as=0.6525 pd=7.4 ps=7.4
+X15PB3 O15P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15PB5 O15P B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15NF3 O15N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15NF4 O15N F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15NB2 O15N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15NB4 O15N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-X15NB3 O15N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
-X15NB5 O15N B1P VSS VSS sky130_fd_pr__nfet_01v8 W=1.35 L=2.1 nf=3 ad=0.261 as=0.261 pd=2.96 ps=2.96
+X15NB3 O15N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15NB5 O15N B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 .ends network
