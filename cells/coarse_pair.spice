@@ -5,15 +5,15 @@
 * input pair and tail
 XINP DP VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 10 um2 gives about 2.5 mV sigma against the 62 mV tolerance
 XINN DN REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTAIL TAIL NBT VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XTAIL TAIL NBT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * source bias
-XBSN PSRC NBT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBSN PSRC NBT VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBSP PSRC PSRC VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * cascode bias
 * The narrow diode drops about 0.4 V more than a cascode, which holds the pair drains 0.3 V to 0.5 V below VDD.
-XBCN PCAS NBT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBCN PCAS NBT VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBCP PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * folding sources

@@ -23,14 +23,14 @@ XA7 XP VIN S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 p
 XB7 XN R7 S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 
 * tails
-XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74  ; 90 uA at three times the W/L of the NBT reference, 470 um2 for 0.15 mV of Vth sigma
-XT1 S1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
-XT2 S2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
-XT3 S3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
-XT4 S4 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
-XT5 S5 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
-XT6 S6 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
-XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
+XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9  ; 90 uA at W/L 30, so that Vdsat stays near 0.12 V and the tails keep their current at the bottom of the span; 940 um2
+XT1 S1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
+XT2 S2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
+XT3 S3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
+XT4 S4 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
+XT5 S5 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
+XT6 S6 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
+XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
 
 * balance source
 * Two half sources give the It that balances the even number of pairs. Tail currents rise with
@@ -40,9 +40,9 @@ XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=
 * ramp to first order without taking the half source into triode at the bottom of the span.
 XBCA XP VIN SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; half a pair device, so its source follows the pair sources
 XBCB XP R3 SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XBT1 SB1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=5.6 nf=2 ad=6.09 as=12.18 pd=42.58 ps=85.16  ; half a tail, the same fingers
+XBT1 SB1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74  ; half a tail, the same fingers
 XBCC XP R7 SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XBT2 SB2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=42 L=5.6 nf=2 ad=6.09 as=12.18 pd=42.58 ps=85.16
+XBT2 SB2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
 
 * common-mode sources
 XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5  ; 4.9 It, 1100 um2 at Vdsat 0.28 V, because their mismatch reaches F at 4.9 times It
