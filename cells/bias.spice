@@ -42,13 +42,13 @@ XN8A PICC ZIC VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.130
 XN8B PICCN ZIC VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=8 m=8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  ; the 8 neighbour-branch units, which AVG_EN low removes as it removes the branches
 XS8 PICC AVG_EN PICCN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; about 6 mV at 6 uA, so the replica drain moves by less than its Vds tolerance
 XN2 PICC NBT VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; 6.75 uA above the output common mode
-XP2 PICC PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XP2 PICC PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * coarse comparator ICC gate
 * The coarse pair output common mode does not change with AVG_EN, so the coarse comparators
 * take a gate of their own from the whole 20-unit output side.
 XN9 PICCC ZIC VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=20 m=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  ; 20 units, one output side
 XN10 PICCC NBT VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; 6.75 uA above the output common mode
-XP9 PICCC PICCC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XP9 PICCC PICCC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends bias

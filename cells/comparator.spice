@@ -3,8 +3,8 @@
 .subckt comparator INP INN EQ EQB BOOST PICC OUT VDD VSS
 
 * input current sources
-XICCP INP PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; the geometry of the bias ICC diode, 80 um2 for 0.18 uA of sigma; each side sources the core output common mode plus 6.75 uA
-XICCN INN PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XICCP INP PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; the geometry of the bias ICC diode, 160 um2 at Vdsat 0.3 V for about 0.09 uA of sigma; each side sources the core output common mode plus 6.75 uA
+XICCN INN PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * bistable pair
 XLATP INP INN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; long and narrow, so gm at 3 uA is 13 uS and its mismatch adds 0.05 uA
