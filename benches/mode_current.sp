@@ -51,4 +51,5 @@ echo "slow_current_ma = $&slow_current_ma"
 echo "current_ratio = $&current_ratio"
 .endc
 
+.include benches/cpu_time.inc
 .end

@@ -8,4 +8,6 @@ Vspeed speed 0 {vdd*speed}
 .include benches/fixture.inc
 .include cells/adc.spice
 .include benches/ramp.inc
+
+.include benches/cpu_time.inc
 .end

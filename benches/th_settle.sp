@@ -50,4 +50,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata th_settle.txt v(src) v(vin_th) v(vh) i(vsense)
 .endc
+
+.include benches/cpu_time.inc
 .end
