@@ -24,8 +24,8 @@ VBOOST BOOST 0 0
 VFEQ FEQ 0 0
 VFEQB FEQB 0 {vdd}
 
-* input
-VVIN VINS 0 1.05
+* input, up and back down
+VVIN VINS 0 PWL(0 0.78 {ramp} 1.32 {2*ramp} 0.78)
 RVIN VINS VIN 50
 
 * blocks
@@ -93,24 +93,30 @@ XCMP15 C15P C15N EQ EQB BOOST PICC OUT15 VDD 0 comparator
 + v(xcmp8.q)=0 v(xcmp8.qb)=1.8 v(xcmp9.q)=0 v(xcmp9.qb)=1.8 v(xcmp10.q)=0 v(xcmp10.qb)=1.8 v(xcmp11.q)=0 v(xcmp11.qb)=1.8
 + v(xcmp12.q)=0 v(xcmp12.qb)=1.8 v(xcmp13.q)=0 v(xcmp13.qb)=1.8 v(xcmp14.q)=0 v(xcmp14.qb)=1.8 v(xcmp15.q)=0 v(xcmp15.qb)=1.8
 
-* The held comparator latches make most sweep points fall back to gmin stepping at the default
-* limits, which triples the run time, so the iteration limits and gmin are raised.
-.option itl1=500 itl2=300 gmin=1e-10 klu
+* The input ramps through the span in 50 us and back, in steps of 1 mV, because a DC sweep falls
+* back to gmin stepping on most points with the latches held, and a transient keeps their state
+* from point to point. The core lags the ramp by under 0.01 LSB, and the post script averages the
+* two directions.
+.param ramp=50u
+.csparam ramp=50u
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
+let step = ramp / 540
+let stop = 2 * ramp
+save v(VINS) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
 
 * sweep with the neighbour branches
-dc VVIN 0.78 1.32 0.002
-wrdata core_dc_avg_on.txt i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
+tran $&step $&stop 0 $&step
+wrdata core_dc_avg_on.txt v(VINS) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
 
 * sweep with the replica bias in their place
 alter VAVG dc=0
-dc VVIN 0.78 1.32 0.002
-wrdata core_dc_avg_off.txt i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
+tran $&step $&stop 0 $&step
+wrdata core_dc_avg_off.txt v(VINS) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
 .endc
 
+.include benches/cpu_time.inc
 .end

@@ -12,6 +12,8 @@ CROSSINGS = 64
 SIGNALS = 16
 WINDOW_LSB = 8.0
 MIN_ROWS = 50
+HYSTERESIS_LSB = 0.1
+SWEEP = "v(vins)"
 FILES = {"on": "core_dc_avg_on.txt", "off": "core_dc_avg_off.txt"}
 
 
@@ -24,7 +26,8 @@ def log(text):
 
 
 def read_sweep(path):
-    """Sweep voltage and the sunk currents OnP and OnN (A) from an ngspice wrdata file."""
+    """Rising and falling halves of a transient sweep from an ngspice wrdata file, each as the input
+    voltage in rising order and the sunk currents OnP and OnN (A)."""
     if not os.path.isfile(path):
         raise BadInput(f"{path}: missing")
     with open(path) as handle:
@@ -32,7 +35,7 @@ def read_sweep(path):
     if not lines:
         raise BadInput(f"{path}: empty")
     header = [name.lower() for name in lines[0]]
-    wanted = [f"i(vo{n}{side})" for n in range(SIGNALS) for side in "pn"]
+    wanted = [SWEEP] + [f"i(vo{n}{side})" for n in range(SIGNALS) for side in "pn"]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise BadInput(f"{path}: no column {missing[0]}")
@@ -40,19 +43,34 @@ def read_sweep(path):
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise BadInput(f"{path}: not a number ({error})")
-    if rows.ndim != 2 or rows.shape[0] < MIN_ROWS or rows.shape[1] != len(header):
+    if rows.ndim != 2 or rows.shape[0] < 2 * MIN_ROWS or rows.shape[1] != len(header):
         raise BadInput(f"{path}: {len(lines) - 1} rows of {len(header)} columns, short or ragged")
     if not np.all(np.isfinite(rows)):
         raise BadInput(f"{path}: non-finite value")
-    vin = rows[:, 0]
-    if not np.all(np.diff(vin) > 0):
-        raise BadInput(f"{path}: sweep is not rising")
-    if vin[0] > T0 - LSB or vin[-1] < T0 + (CROSSINGS + 1) * LSB:
-        raise BadInput(f"{path}: sweep {vin[0]:.4f} V to {vin[-1]:.4f} V does not cover the span")
-    columns = {name: rows[:, header.index(name)] for name in wanted}
-    plus = np.array([columns[f"i(vo{n}p)"] for n in range(SIGNALS)])
-    minus = np.array([columns[f"i(vo{n}n)"] for n in range(SIGNALS)])
-    return vin, plus, minus
+    vin = rows[:, header.index(SWEEP)]
+    plus = np.array([rows[:, header.index(f"i(vo{n}p)")] for n in range(SIGNALS)])
+    minus = np.array([rows[:, header.index(f"i(vo{n}n)")] for n in range(SIGNALS)])
+
+    # Split at the top of the input, and turn the falling half round
+    top = int(np.argmax(vin))
+    halves = []
+    for name, picked in (("rising", slice(0, top + 1)), ("falling", slice(len(vin) - 1, top - 1, -1))):
+        half = vin[picked]
+        if half.size < MIN_ROWS:
+            raise BadInput(f"{path}: the {name} half has only {half.size} rows")
+        if not np.all(np.diff(half) > 0):
+            raise BadInput(f"{path}: the {name} half of the sweep is not monotonic")
+        if half[0] > T0 - LSB or half[-1] < T0 + (CROSSINGS + 1) * LSB:
+            raise BadInput(f"{path}: the {name} half runs {half[0]:.4f} V to {half[-1]:.4f} V"
+                           " and does not cover the span")
+        halves.append((half, plus[:, picked], minus[:, picked]))
+    return halves
+
+
+def span_mean(vin, values):
+    """Mean over the input voltage of each row of values, for unevenly spaced points."""
+    widths = np.diff(vin)
+    return np.sum(0.5 * (values[..., 1:] + values[..., :-1]) * widths, axis=-1) / (vin[-1] - vin[0])
 
 
 def crossings(vin, plus, minus):
@@ -85,13 +103,26 @@ def crossings(vin, plus, minus):
 def measure(folder):
     sweeps = {mode: read_sweep(os.path.join(folder, name)) for mode, name in FILES.items()}
     figures, errors = {}, {}
-    for mode, (vin, plus, minus) in sweeps.items():
-        log(f"locating 64 crossings with AVG_EN {'high' if mode == 'on' else 'low'}")
-        places, slopes = crossings(vin, plus, minus)
+    hysteresis = 0.0
+    for mode, halves in sweeps.items():
+        log(f"locating 64 crossings both ways with AVG_EN {'high' if mode == 'on' else 'low'}")
+        (rising_places, rising_slopes), (falling_places, falling_slopes) = (
+            crossings(vin, plus, minus) for vin, plus, minus in halves)
+
+        # Average the two directions, which cancels the lag of the core behind the input
+        places = 0.5 * (rising_places + falling_places)
+        slopes = 0.5 * (rising_slopes + falling_slopes)
+        apart = float(np.max(np.abs(rising_places - falling_places))) / LSB
+        if apart > HYSTERESIS_LSB:
+            raise BadInput(f"crossings differ by {apart:.3f} LSB between the two directions with AVG_EN"
+                           f" {'high' if mode == 'on' else 'low'}, over {HYSTERESIS_LSB} LSB: the sweep is too fast")
+        hysteresis = max(hysteresis, apart)
         errors[mode] = (places - (T0 + np.arange(CROSSINGS) * LSB)) / LSB
-        figures[f"output_cm_{mode}_ua"] = 0.5e6 * float(np.mean(plus + minus))
+        common = [float(np.mean(span_mean(vin, plus + minus))) for vin, plus, minus in halves]
+        figures[f"output_cm_{mode}_ua"] = 0.5e6 * float(np.mean(common))
         if mode == "on":
             figures["slope_min_ua_per_lsb"] = 1e6 * LSB * float(np.min(np.abs(slopes)))
+    figures["sweep_hysteresis_max_lsb"] = hysteresis
     on, off = errors["on"], errors["off"]
     rms_on = math.sqrt(float(np.mean(on ** 2)))
     rms_off = math.sqrt(float(np.mean(off ** 2)))
