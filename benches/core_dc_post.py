@@ -100,7 +100,9 @@ def crossings(vin, plus, minus):
     return places, slopes
 
 
-def measure(folder):
+def crossing_errors(folder):
+    """Errors of the 64 crossings in LSB with AVG_EN high ("on") and low ("off"), and the figures
+    read on the way."""
     sweeps = {mode: read_sweep(os.path.join(folder, name)) for mode, name in FILES.items()}
     figures, errors = {}, {}
     hysteresis = 0.0
@@ -123,6 +125,11 @@ def measure(folder):
         if mode == "on":
             figures["slope_min_ua_per_lsb"] = 1e6 * LSB * float(np.min(np.abs(slopes)))
     figures["sweep_hysteresis_max_lsb"] = hysteresis
+    return errors, figures
+
+
+def measure(folder):
+    errors, figures = crossing_errors(folder)
     on, off = errors["on"], errors["off"]
     rms_on = math.sqrt(float(np.mean(on ** 2)))
     rms_off = math.sqrt(float(np.mean(off ** 2)))

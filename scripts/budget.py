@@ -118,13 +118,10 @@ def run(config, corner, samples, jobs):
 
 def errors(folder):
     """Crossing errors in LSB with AVG_EN high and low, from one run folder."""
-    result = {}
-    for mode, file_name in core_dc_post.FILES.items():
-        vin, plus, minus = core_dc_post.read_sweep(os.path.join(folder, file_name))
-        places, _ = core_dc_post.crossings(vin, plus, minus)
-        result[mode] = (places - (core_dc_post.T0 + np.arange(core_dc_post.CROSSINGS) * core_dc_post.LSB)) \
-            / core_dc_post.LSB
-    return result
+    try:
+        return core_dc_post.crossing_errors(folder)[0]
+    except core_dc_post.BadInput as error:
+        raise SystemExit(f"budget: {folder}: {error}")
 
 
 def sample_folders(base, corner, samples):

@@ -106,3 +106,23 @@ Fix: `cells/adc.spice` splits the converter into `adc_analog` and the encoder, a
 
 Cause: `codes_post` returned the four-cycle window as the latency when the marker code was never read, and then read every ramp sample four cycles late, past the end of the record, so the post failed and no ramp figure was given.
 Fix: the ramp is read one register stage late when no marker is seen, the record runs five cycles past the last sample, and the marker code is accepted within one code.
+
+## Network unit on a model bin edge
+
+Cause: a unit of W=0.42 L=2 per finger lies on the edges of the kit's nfet_01v8 bins in both width and length, and ngspice stopped with "could not find a valid modelname" for some of the branch devices.
+Fix: the unit is W=0.45 L=2.1, inside one bin.
+
+## Network branches in different model bins
+
+Cause: the kit bins a multi-finger device by its total width, so branches of 1 to 12 fingers of the same unit fell in up to eight bins, and the bin of 5 um to 7 um by 2 um to 4 um has a negative PCLM, which the sign-off start-up file (`ng_nomodcheck`) lets through without a message. The mirror ratios then differed from the finger ratios by the bins' differences.
+Fix: every network branch and its bias replica is m copies of the one unit device (with `mult` equal to m, so the threshold sigma is that of the whole gate area), and every copy falls in the same bin.
+
+## Fold-dependent error from the balance source
+
+Cause: a tail's current rises with its drain voltage by about 3 uA/V. A pair above the input has its tail drain at its own reference, the pairs below all follow the input, and a single balance source on a fixed tap (R4) matched neither, so the crossings of the third and fourth folds sat up to 0.2 LSB off with no mismatch (schematic, typical).
+Fix: the balance current is split into two half sources, one on the higher of VIN and R3 and one on R7, which cancels the rise fold by fold to first order; the worst crossing with no mismatch fell from 0.20 to 0.10 LSB at typical.
+
+## Tails in triode at the bottom of the span
+
+Cause: at W/L 15 the tails needed about 0.19 V, and at slow_hot the pair source nodes sit near 0.2 V for inputs near 0.8 V, so the tails of the pairs above the input lost current and the first fold read up to 0.26 LSB late with no mismatch; the code-2 centre converted as code 1 at slow_hot.
+Fix: tails at W/L 30 (W=168 L=5.6) from an NBT diode at half the current density, which brought the worst crossing at slow_hot to 0.14 LSB.
