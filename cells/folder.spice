@@ -5,22 +5,22 @@
 * input pairs, m = -2 .. 5 on R0 .. R7
 * The VIN side of even pairs goes to XN and of odd pairs to XP, so that
 * I(OUTP) - I(OUTN) rises through zero at R2.
-XA0 XN VIN S0 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16  ; 25 um2, near weak inversion at 45 uA a device
-XB0 XP R0 S0 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XA1 XP VIN S1 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XB1 XN R1 S1 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XA2 XN VIN S2 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XB2 XP R2 S2 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XA3 XP VIN S3 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XB3 XN R3 S3 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XA4 XN VIN S4 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XB4 XP R4 S4 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XA5 XP VIN S5 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XB5 XN R5 S5 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XA6 XN VIN S6 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XB6 XP R6 S6 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XA7 XP VIN S7 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
-XB7 XN R7 S7 VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.25 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16
+XA0 XN VIN S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16  ; 20 um2, near weak inversion at 45 uA a device; 25 um2 loads the hold node past its settling row
+XB0 XP R0 S0 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA1 XP VIN S1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB1 XN R1 S1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA2 XN VIN S2 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB2 XP R2 S2 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA3 XP VIN S3 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB3 XN R3 S3 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA4 XN VIN S4 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB4 XP R4 S4 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA5 XP VIN S5 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB5 XN R5 S5 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA6 XN VIN S6 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB6 XP R6 S6 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XA7 XP VIN S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
+XB7 XN R7 S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 
 * tails
 XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9  ; 90 uA at W/L 30, so that Vdsat stays near 0.12 V and the tails keep their current at the bottom of the span; 940 um2
@@ -38,10 +38,10 @@ XT7 S7 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd
 * below all follow VIN, so a single source on a fixed tap left up to 0.2 LSB that grew fold by
 * fold. One half follows the higher of VIN and R3 and the other sits on R7, which cancels that
 * ramp to first order without taking the half source into triode at the bottom of the span.
-XBCA XP VIN SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58  ; half a pair device, so its source follows the pair sources
-XBCB XP R3 SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XBCA XP VIN SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; half a pair device, so its source follows the pair sources
+XBCB XP R3 SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XBT1 SB1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74  ; half a tail, the same fingers
-XBCC XP R7 SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XBCC XP R7 SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XBT2 SB2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
 
 * common-mode sources
