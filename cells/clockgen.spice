@@ -104,18 +104,18 @@ XTG3 TGX CLKI VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 
 XTG4 TRKI RDEL TGX VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XTB1N TRKN TRKI VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XTB1P TRKN TRKI VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XTB2N TRKP TRKN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTB2P TRKP TRKN VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTB2N TRKP TRKN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTB2P TRKP TRKN VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTB3N TRKQ TRKN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XTB3P TRKQ TRKN VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XTB4N TRKR TRKQ VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTB4P TRKR TRKQ VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTB4N TRKR TRKQ VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTB4P TRKR TRKQ VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * track drivers
-XTD1N TRKB TRKP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; about 0.6 pF of switch and dummy gates, 50 ps edges
-XTD1P TRKB TRKP VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XTD2N TRK TRKR VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XTD2P TRK TRKR VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XTD1N TRKB TRKP VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; about 0.9 pF of switch and dummy gates, 50 ps edges
+XTD1P TRKB TRKP VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XTD2N TRK TRKR VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XTD2P TRK TRKR VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * core equalize phase
 * FEQ follows the track phase, so the folding nodes and the network diode pairs are shorted
