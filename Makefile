@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/encoder.sv
 COSIM := rtl/encoder_cosim.sv
 
-.PHONY: all build test demo signoff clean
+.PHONY: all build test demo signoff budget crossed clean
 
 all: build
 
@@ -36,6 +36,14 @@ test: build build/encoder_tb.vvp
 demo: build
 	$(SIGNOFF) sim signoff/orrfoldsense.toml convert --corner typical
 	@grep -h 'codes_post: input' build/signoff/orrfoldsense.sim.convert/spec/convert/typical/post.log
+
+# Split the core's crossing error by mismatch group (minutes, not part of CI)
+budget:
+	$(PYTHON) scripts/budget.py --out doc/budget_table.md
+
+# Run each block's shortest bench at the crossed corners (not part of CI)
+crossed:
+	$(PYTHON) scripts/crossed_corners.py
 
 # Run the whole sign-off on every configuration
 signoff: build
