@@ -24,7 +24,7 @@ XN1 NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=4 nf=8 ad=23.2 as=29 pd=162.
 * folder output, so the folder sources give 4.9 It at the same Vsd and 0.4 It is left a side.
 XN3 PCM NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74  ; tail copy at half the folder tail W/L
 XP3 PCM PCAS YCM VDD sky130_fd_pr__pfet_01v8 W=30 L=0.35 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48  ; folder cascode density, 1 uA/um
-XP4 YCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=37.5 L=4.5 nf=5 ad=6.525 as=6.525 pd=46.74 ps=46.74  ; 5 of the 49 fingers of a folder source
+XP4 YCM PCM VDD VDD sky130_fd_pr__pfet_01v8 W=37.5 L=3 nf=5 ad=6.525 as=6.525 pd=46.74 ps=46.74  ; 5 of the 49 fingers of a folder source
 
 * cascode gate
 XN4 PCAS NBT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  ; 30 uA, so the cascode kick decays in about 3 ns
@@ -34,7 +34,7 @@ XP5 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps
 * A 20/49 replica of a folder side (source, cascode, tails and a network diode) gives the
 * network output common mode, and 6.75 uA from NBT is added to it. The diode has the geometry of
 * the comparator ICC devices, so ICC follows the core output common mode over the corners.
-XP7 YIC PCM VDD VDD sky130_fd_pr__pfet_01v8 W=150 L=4.5 nf=20 ad=21.75 as=23.925 pd=155.8 ps=171.38  ; 180 uA, 450 um2, so the replica keeps about 0.7 uA of sigma on ICC
+XP7 YIC PCM VDD VDD sky130_fd_pr__pfet_01v8 W=150 L=3 nf=20 ad=21.75 as=23.925 pd=155.8 ps=171.38  ; 180 uA, 450 um2, so the replica keeps about 0.7 uA of sigma on ICC
 XP8 ZIC PCAS YIC VDD sky130_fd_pr__pfet_01v8 W=120 L=0.35 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18
 XN6 ZIC NBT VSS VSS sky130_fd_pr__nfet_01v8 W=305.1 L=5.6 nf=12 ad=44.24 as=51.61 pd=308.58 ps=360.01  ; 4.5 It at 20/49 scale, 1.1 % narrow because it sits at a higher Vds than the average tail
 XN7 ZIC ZIC VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=13 m=13 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  ; 13 network units at the 14.7 uA remainder

@@ -45,8 +45,8 @@ XBCC XP R7 SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.25 ad=11.6 as=11.6 pd=80
 XBT2 SB2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
 
 * common-mode sources
-XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=4.5 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5  ; 4.9 It, 1650 um2 at Vdsat 0.34 V, because their mismatch reaches F at 4.9 times It
-XCN XN PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=4.5 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5
+XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5  ; 4.9 It, 1100 um2, because their mismatch reaches F at 4.9 times It; longer ones leave no Vsg at 1.62 V and -20 C
+XCN XN PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5
 
 * output cascodes
 XKP OUTP PCAS XP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  ; 1.5 uA/um at 0.4 It, near the weak-inversion gm without loading the folding node
