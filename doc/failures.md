@@ -126,3 +126,8 @@ Fix: the balance current is split into two half sources, one on the higher of VI
 
 Cause: at W/L 15 the tails needed about 0.19 V, and at slow_hot the pair source nodes sit near 0.2 V for inputs near 0.8 V, so the tails of the pairs above the input lost current and the first fold read up to 0.26 LSB late with no mismatch; the code-2 centre converted as code 1 at slow_hot.
 Fix: tails at W/L 30 (W=168 L=5.6) from an NBT diode at half the current density, which brought the worst crossing at slow_hot to 0.14 LSB.
+
+## Common-mode sources out of gate drive when cold
+
+Cause: pfet_01v8 needs well over 1 V of Vsg at the 4.9 It of a common-mode source, and at L = 4.5 um the sources ran out of gate drive at 1.62 V and -20 C: at sf the network outputs carried no current, and at ss the output common mode fell to 7.2 uA. The crossed-corner run of core_dc found it.
+Fix: the sources stay at L = 3 um.
