@@ -158,3 +158,126 @@ circuits and benches as built.
      - Already handled as built: the coarse pair ends in an nfet mirror like the network, every comparator
        input is sunk by the stage before it, and ICC is a pfet source.
      - ``convert.code_error_max`` and ``ramp_fast`` (the coarse bits decide the fold of every code).
+
+Review of the first build
+-------------------------
+
+The first build was reviewed by reading its netlists and figures and by running its own benches with a
+few probes (mismatch confined to one group of devices, a full-scale step at slow_hot, two transient
+step limits). The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - Network mismatch alone gave 0.37 LSB sigma (0.36 um2 units in moderate inversion), so the worst
+       crossing was 0.74 to 1.56 LSB over seeds 1 to 20 and the correction factor 1.146.
+     - high
+     - Units of W=0.45 L=2.1 at gm/Id about 9, each branch m copies of the one device, It raised to 90 uA,
+       diode pairs and folding nodes equalized while the track-and-hold tracks.
+     - ``crossing_error`` and ``correction_factor`` (pending at 1.02 LSB worst and 1.192); ``make budget``
+       (``doc/budget.md``).
+   * - R2
+     - Pairs alone give about 0.25 LSB sigma, so the worst of 20 x 64 crossings is near 0.8 LSB.
+     - high
+     - Pairs at 20 um2; 25 um2 was tried and loads the hold node past its settling row
+       (``doc/attempts/crossing_error.md``).
+     - The pairs-only sweep over seeds 1 to 20 in ``doc/budget_table.md``.
+   * - R3
+     - With no mismatch the third and fourth folds sat -0.19 and +0.15 LSB off at typical.
+     - medium
+     - The cause was the tails' current against their drain voltage with a single balance source; the
+       balance is two half sources (one on the higher of VIN and R3, one on R7), and the tails run at
+       W/L 30 so that they keep their current at the bottom of the span.
+     - ``core_nominal`` in ``signoff/core.toml`` (pending: 0.10 LSB at typical and 0.14 LSB at
+       slow_hot on the schematic, against 0.07).
+   * - R4
+     - At slow_hot the first conversion after a step was one code off toward the previous input on 9 of
+       25 steps, and the held voltage moved during hold.
+     - high
+     - Folding-node and network-diode equalizers released at the sampling edge. ``step_memory`` found
+       that the ladder taps, kicked through the pairs on every full-scale step, still recover during
+       the conversion, so the row is not met yet.
+     - ``step_memory`` at every corner (pending).
+   * - R5
+     - NBT moved 1.4 mV after a step and recovered over more than five cycles.
+     - medium
+     - Part of R4; with the tails at W/L 30 the NBT diode runs at half the density and higher gm, and
+       a +0.5 V step still moves NBT by about 3 mV (schematic transient at typical).
+     - ``step_memory`` (pending).
+   * - R6
+     - The sign-off run took 66 to 71 minutes on 8 cores, about 450 CPU minutes.
+     - high
+     - ``core_dc`` sweeps by a slow transient up and back (40 s a run in place of 7 minutes), the
+       converter transients settle for fewer idle cycles with a bounded step, and every run prints its
+       own CPU seconds as ``cpu_s``.
+     - The CI run and the bench table in ``README.md``.
+   * - R7
+     - The encoder ORs the indices of every run end, so two run ends read far off.
+     - medium
+     - Not changed yet.
+     - ``encoder_sim`` (pending, with the model).
+   * - R8
+     - The nominal core sweep at every corner had been run only on an earlier version of the cells.
+     - medium
+     - ``core_nominal`` runs it on the drawn core at every corner.
+     - ``core_nominal`` in ``signoff/core.toml``.
+   * - R9
+     - At slow_hot the slope at the network output is 0.99 uA/LSB against 1.75 at typical, so current
+       errors weigh 1.8 times more there.
+     - high
+     - It at 90 uA gives 1.34 uA/LSB at slow_hot and 2.39 at typical (``core_dc.slope_min_ua_per_lsb``);
+       the budget is run at slow_hot as well.
+     - ``make budget`` at slow_hot; ``model_sndr`` once the model exists.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - P1
+     - A 0.10 LSB network at gm/Id 10 settles with 5 ns at typical, a developed fraction of 0.54.
+     - high
+     - Units of 0.95 um2 at gm/Id about 9 and It = 90 uA: the diode node settles with 1.95 ns at typical
+       and 2.64 ns at slow_hot, a developed fraction of 0.85 there.
+     - ``doc/budget.md``; ``crossing_error`` and ``correction_factor``.
+   * - P2
+     - The budget's own targets give 0.85 to 0.92 LSB worst, so a pairs-only run cannot show the row out
+       of reach.
+     - high
+     - The budget is taken from the limit; the pairs-only sweep over seeds 1 to 20 and the network bound
+       with the built sizes are recorded with the attempts.
+     - ``doc/budget.md``, ``doc/attempts/crossing_error.md``.
+   * - P3
+     - The folding nodes on the low-current side settle with about 4.5 ns, and equalizing the network
+       diodes does not reach them.
+     - high
+     - Folding-node equalizers (``cells/folder.spice``) release with the diode equalizers at the sampling
+       edge.
+     - ``step_memory`` at every corner (pending).
+   * - P4
+     - A count of wrong codes after steps depends on each transition's own offset and gives the model no
+       figure.
+     - medium
+     - ``step_memory`` prints ``memory_lsb`` from the held value and the network differential at the
+       strobe, through the local slope.
+     - ``step_memory``; ``tests/test_step_memory_post.py``.
+   * - P5
+     - At the first build's rates the benches, the model's block runs and the faults come to about 500
+       CPU minutes.
+     - high
+     - See R6.
+     - The CI run and the bench table in ``README.md``.
