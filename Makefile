@@ -4,15 +4,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL := rtl/encoder.sv
 COSIM := rtl/encoder_cosim.sv
 
-.PHONY: all build test demo signoff budget crossed clean
+.PHONY: all build test demo signoff budget crossed layout layout-plot clean
 
 all: build
 
-# Build the encoder for the decks and lint it
-build: build/encoder.vvp build/encoder.lint
+# Build the encoder for the decks, lint it and draw the core
+build: build/encoder.vvp build/encoder.lint build/layout/core.gds
 
 build/encoder.vvp: $(RTL) $(COSIM)
 	@mkdir -p build
@@ -44,6 +46,21 @@ budget:
 # Run each block's shortest bench at the crossed corners (not part of CI)
 crossed:
 	$(PYTHON) scripts/crossed_corners.py
+
+# Draw the core from the kit's device generators
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl cells/core.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl < /dev/null
+	@test -f $@
+
+# Picture of the core for the documents
+layout-plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
 
 # Run the whole sign-off on every configuration
 signoff: build

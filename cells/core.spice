@@ -30,47 +30,4 @@ XDNBT6 VSS NBT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=5 nf=20 ad=29 as=31.9
 XDNBT7 VSS NBT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 XDPCAS VDD PCAS VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* estimated wire loads
-Cw_VIN VIN VSS 60f
-Cw_F0P F0P VSS 15f
-Cw_F0N F0N VSS 15f
-Cw_F1P F1P VSS 15f
-Cw_F1N F1N VSS 15f
-Cw_F2P F2P VSS 15f
-Cw_F2N F2N VSS 15f
-Cw_F3P F3P VSS 15f
-Cw_F3N F3N VSS 15f
-Cw_O0P O0P VSS 10f
-Cw_O0N O0N VSS 10f
-Cw_O1P O1P VSS 10f
-Cw_O1N O1N VSS 10f
-Cw_O2P O2P VSS 10f
-Cw_O2N O2N VSS 10f
-Cw_O3P O3P VSS 10f
-Cw_O3N O3N VSS 10f
-Cw_O4P O4P VSS 10f
-Cw_O4N O4N VSS 10f
-Cw_O5P O5P VSS 10f
-Cw_O5N O5N VSS 10f
-Cw_O6P O6P VSS 10f
-Cw_O6N O6N VSS 10f
-Cw_O7P O7P VSS 10f
-Cw_O7N O7N VSS 10f
-Cw_O8P O8P VSS 10f
-Cw_O8N O8N VSS 10f
-Cw_O9P O9P VSS 10f
-Cw_O9N O9N VSS 10f
-Cw_O10P O10P VSS 10f
-Cw_O10N O10N VSS 10f
-Cw_O11P O11P VSS 10f
-Cw_O11N O11N VSS 10f
-Cw_O12P O12P VSS 10f
-Cw_O12N O12N VSS 10f
-Cw_O13P O13P VSS 10f
-Cw_O13N O13N VSS 10f
-Cw_O14P O14P VSS 10f
-Cw_O14N O14N VSS 10f
-Cw_O15P O15P VSS 10f
-Cw_O15N O15N VSS 10f
-
 .ends core

@@ -1,0 +1,750 @@
+# Orrfoldsense core layout
+
+# device sizes from cells/*.spice: type, W, L, nf
+set sizes {
+    pair     {nfet_01v8_lvt 80    0.25 2}
+    tail     {nfet_01v8     84    5.6  3}
+    source   {pfet_01v8     367.5 3    49}
+    cascode  {pfet_01v8     24    0.35 8}
+    foldeq   {pfet_01v8     10    0.15 2}
+    diode    {nfet_01v8     14.4  2.1  32}
+    branch   {nfet_01v8     0.45  2.1  1}
+    diodeq   {nfet_01v8_lvt 2     0.15 1}
+    select   {nfet_01v8     2     0.15 1}
+    release  {nfet_01v8     1     0.15 1}
+    invp     {pfet_01v8     1     0.15 1}
+    invn     {nfet_01v8     0.5   0.15 1}
+    nbtcap   {nfet_01v8_lvt 200   5    20}
+    pcascap  {pfet_01v8     120   5    12}
+}
+
+# branch units of network output 4i+j: F(i) F(i+1) B(i-1) B(i+1) B(i) B(i+2)
+set weights {
+    {12 0 4 4 0 0}
+    {9  3 3 3 1 1}
+    {6  6 2 2 2 2}
+    {3  9 1 1 3 3}
+}
+set nbtcaps 8
+
+# latch-up: every diffusion within 15 um of a tap
+set islandlength 24
+set tapspacing 26
+
+# longest row in um
+set rowlength(folder) 100
+set rowlength(decap) 140
+
+# wire widths: band tracks, trunks
+set wide {VDD VSS}
+set width(m2) 0.28
+set width(m3) 0.34
+set width(m4) 0.4
+set width(supply,m2) 0.28
+set width(supply,m3) 0.8
+set width(supply,m4) 2.0
+
+proc ongrid {value} {expr {round($value * 200) / 200.0}}
+proc um {value} {return "[ongrid $value]um"}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc pad {layer x y across along {direction v}} {
+    if {$direction eq "h"} {lassign [list $along $across] across along}
+    rect $layer [expr {$x - $across / 2.0}] [expr {$y - $along / 2.0}] \
+        [expr {$x + $across / 2.0}] [expr {$y + $along / 2.0}]
+}
+
+# vias centred on a point, each metal stretched along its wire
+proc via1 {x y {lower v} {upper v}} {
+    pad via1 $x $y 0.26 0.26
+    pad m1 $x $y 0.26 0.32 $lower
+    pad m2 $x $y 0.26 0.32 $upper
+}
+
+proc via2 {x y {lower v}} {
+    pad via2 $x $y 0.28 0.28
+    pad m2 $x $y 0.28 0.37 $lower
+    pad m3 $x $y 0.33 0.33
+}
+
+proc via3 {x y} {
+    pad via3 $x $y 0.32 0.32
+    pad m3 $x $y 0.32 0.38 h
+    pad m4 $x $y 0.33 0.33
+}
+
+proc trackwidth {net layer} {
+    global wide width
+    if {$net in $wide} {return $width(supply,$layer)}
+    return $width($layer)
+}
+
+# finger geometry of a size entry: type, finger width, length
+proc kind {name} {
+    global sizes
+    lassign [dict get $sizes $name] type total length nf
+    list $type [ongrid [expr {double($total) / $nf}]] $length
+}
+
+proc fingercount {name} {
+    global sizes
+    lindex [dict get $sizes $name] 3
+}
+
+# n fingers of one device, source side listed first
+proc fingers {name left gate right {count {}}} {
+    if {$count eq {}} {set count [fingercount $name]}
+    lrepeat $count [list [kind $name] $left $gate $right]
+}
+
+# islands of shared diffusion from an ordered finger list, short enough for the taps between them
+proc chain {fingerlist} {
+    global islandlength
+    set islands {}
+    set kind {}
+    set strips {}
+    foreach finger $fingerlist {
+        lassign $finger next left gate right
+        set last [lindex $strips end]
+        set long [expr {([llength $strips] + 1) * ([lindex $next 2] + 0.29) > $islandlength}]
+        if {$next eq $kind && !$long && $last eq $left} {
+            lappend strips $right
+        } elseif {$next eq $kind && !$long && $last eq $right} {
+            lappend strips $left
+        } else {
+            if {$kind ne {}} {lappend islands [list $kind $strips $gates]}
+            set kind $next
+            set strips [list $left $right]
+            set gates {}
+        }
+        lappend gates $gate
+    }
+    lappend islands [list $kind $strips $gates]
+}
+
+# split an ordered finger list into rows no longer than the cell allows
+proc fold {fingerlist limit} {
+    lassign [lindex $fingerlist 0 0] type finger length
+    set pitch [expr {max($length, 0.185) + 0.29}]
+    set rows [expr {int(ceil([llength $fingerlist] * $pitch / $limit))}]
+    set size [expr {int(ceil(double([llength $fingerlist]) / $rows))}]
+    set result {}
+    for {set first 0} {$first < [llength $fingerlist]} {incr first $size} {
+        lappend result [lrange $fingerlist $first [expr {$first + $size - 1}]]
+    }
+    return $result
+}
+
+# generate a device once, gates contacted on one side where its length allows, and find its terminals
+proc device {kind nf side} {
+    global geometry
+    lassign $kind type finger length
+    set key [list $type $finger $length $nf $side]
+    if {[info exists geometry($key)]} {return $geometry($key)}
+
+    # a selected instance would stand in for the cell being drawn
+    select clear
+    set parent [cellname list self]
+    load scratch
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type scratch_device w $finger l $length nf $nf \
+        guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]
+    set cell [instance list celldef scratch_device]
+    select cell scratch_device
+    delete
+    load $cell
+
+    # find the diffusion from its contacts
+    set contact [expr {[string match pfet* $type] ? "pdc" : "ndc"}]
+    lassign [extent $contact -1e3 -1e3 1e3 1e3] x0 y0 x1 y1
+    set strips {}
+    set step [expr {($x1 - $x0 - 0.17) / $nf}]
+    for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$x0 + 0.085 + $k * $step}]}
+    set bottom [expr {$y0 - 0.06}]
+    set top [expr {$y1 + 0.06}]
+
+    # find the gate contacts above and below
+    set gates {}
+    set sides {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {$x0 + 0.085 + ($k + 0.5) * $step}]
+        lappend gates $x
+        set found {}
+        if {[extent pc [expr {$x - 0.02}] $top [expr {$x + 0.02}] 1e3] ne {}} {lappend found top}
+        if {[extent pc [expr {$x - 0.02}] -1e3 [expr {$x + 0.02}] $bottom] ne {}} {lappend found bottom}
+        lappend sides $found
+    }
+    set above [extent m1 -1e3 [expr {$top + 0.005}] 1e3 1e3]
+    set below [extent m1 -1e3 -1e3 1e3 [expr {$bottom - 0.005}]]
+    load $parent
+
+    set geometry($key) [dict create cell $cell left [expr {$x0 - 0.06}] right [expr {$x1 + 0.06}] \
+        bottom $bottom top $top strips $strips gates $gates sides $sides \
+        above [expr {$above eq {} ? $top : [lindex $above 3]}] \
+        below [expr {$below eq {} ? $bottom : [lindex $below 1]}]]
+}
+
+# bounding box in um of one layer inside a box, empty if none
+proc extent {layer x0 y0 x1 y1} {
+    select clear
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    select area $layer
+    if {[lindex [what -list] 0] eq {}} {return {}}
+    set result {}
+    foreach value [select bbox] {lappend result [expr {$value / 200.0}]}
+    return $result
+}
+
+# substrate or well tap as a vertical strip
+proc tap {well x y0 y1} {
+    if {$well eq "nwell"} {lassign {nsc nsd} contact diffusion} else {lassign {psc psd} contact diffusion}
+    rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.12}] [expr {$x + 0.085}] [expr {$y1 - 0.12}]
+    rect li [expr {$x - 0.085}] [expr {$y0 + 0.04}] [expr {$x + 0.085}] [expr {$y1 - 0.04}]
+    rect $diffusion [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.12}] [expr {$x + 0.085}] [expr {$y1 - 0.12}]
+    rect m1 [expr {$x - 0.115}] [expr {$y0 + 0.06}] [expr {$x + 0.115}] [expr {$y1 - 0.06}]
+}
+
+# horizontal band of tracks, one per net, stacked from y away from the row
+proc band {nets layer y direction} {
+    set tracks {}
+    set edge $y
+    foreach net $nets {
+        set half [expr {[trackwidth $net $layer] / 2.0}]
+        set centre [expr {$edge + $direction * ($half + 0.22)}]
+        dict set tracks $net $centre
+        set edge [expr {$centre + $direction * ($half + 0.22)}]
+    }
+    list $tracks $edge
+}
+
+proc unique {items} {
+    set result {}
+    foreach item $items {if {$item ni $result} {lappend result $item}}
+    return $result
+}
+
+# place islands with their diffusion bottom at y, taps between them; in a facing row every
+# strip sits on a grid of the finger pitch, offset by the given fraction of it
+proc place {islands x y side {offset {}}} {
+    global tapspacing
+    set well psub
+    foreach island $islands {
+        if {[string match pfet* [lindex $island 0 0]]} {set well nwell}
+    }
+    set supply [expr {$well eq "nwell" ? "VDD" : "VSS"}]
+    set strips {}
+    set gates {}
+    set top $y
+    set above $y
+    set below $y
+    if {$offset eq {}} {
+        set pitch 0.5
+        set taps [list $x]
+        set cursor [expr {$x + 0.745}]
+    } else {
+        lassign [lindex $islands 0] kind nets gatenets
+        set pitch [expr {[lindex $kind 2] + 0.29}]
+        if {$pitch < 0.85} {error "facing rows need a finger pitch of 0.85 um, not $pitch"}
+        set taps [list [expr {$x + $offset * $pitch}]]
+        set cursor [expr {[lindex $taps 0] + $pitch}]
+    }
+    foreach island $islands {
+        lassign $island kind nets gatenets
+        set g [device $kind [llength $gatenets] $side]
+        set first [lindex [dict get $g strips] 0]
+        set last [lindex [dict get $g strips] end]
+        if {$cursor + $last - $first - [lindex $taps end] > $tapspacing} {
+            lappend taps $cursor
+            set cursor [expr {$cursor + max($pitch, 0.745)}]
+        }
+        set ox [expr {$cursor - $first}]
+        set oy [expr {$y - [dict get $g bottom]}]
+        box values [um $ox] [um $oy] [um $ox] [um $oy]
+        getcell [dict get $g cell] child 0 0 parent [um $ox] [um $oy]
+
+        set striptop [expr {$oy + [dict get $g top]}]
+        set top [expr {max($top, $striptop)}]
+        foreach sx [dict get $g strips] net $nets {
+            lappend strips [list $net [expr {$ox + $sx}] $y $striptop]
+        }
+        set padtop [expr {$oy + [dict get $g above]}]
+        set padbottom [expr {$oy + [dict get $g below]}]
+        foreach gx [dict get $g gates] found [dict get $g sides] net $gatenets {
+            if {"top" in $found} {lappend gates [list $net [expr {$ox + $gx}] top $padtop]}
+            if {"bottom" in $found} {lappend gates [list $net [expr {$ox + $gx}] bottom $padbottom]}
+        }
+        set above [expr {max($above, $padtop)}]
+        set below [expr {min($below, $padbottom)}]
+        set cursor [expr {$ox + $last + max($pitch, 0.79)}]
+    }
+    set right [expr {$cursor - max($pitch, 0.79) + max($pitch, 0.745)}]
+    lappend taps $right
+
+    # draw taps as tall as the tallest device
+    foreach tx $taps {
+        tap $well $tx $y $top
+        lappend strips [list $supply $tx $y $top]
+    }
+    dict create well $well strips $strips gates $gates right $right top $top above $above below $below
+}
+
+# depth of pads and gate tracks below a row's diffusion
+proc depth {islands side} {
+    set depth 0.4
+    set nets {}
+    foreach island $islands {
+        lassign $island kind strips gates
+        set g [device $kind [llength $gates] $side]
+        set depth [expr {max($depth, [dict get $g bottom] - [dict get $g below])}]
+        foreach found [dict get $g sides] net $gates {
+            if {"bottom" in $found} {lappend nets $net}
+        }
+    }
+    set nets [unique $nets]
+    if {$nets eq {}} {return [list [expr {$depth + 0.4}] {}]}
+    list [expr {$depth + 0.4 + [lindex [band $nets m2 0 1] 1]}] $nets
+}
+
+# one row from y up: strips to metal3 tracks above it, gates to metal2 tracks beyond;
+# a second row above faces it and shares the strip tracks, its gates contacted on top
+proc row {lower upper x y} {
+    set lowerside [expr {$upper eq {} ? "top" : "bottom"}]
+    lassign [depth $lower $lowerside] drop lowgates
+    set first [place $lower $x [expr {$y + $drop}] $lowerside [expr {$upper eq {} ? {} : 0}]]
+    set well [dict get $first well]
+    set right [dict get $first right]
+    set spans {}
+
+    # lower strips up and upper strips down to the shared tracks
+    set terminals {}
+    foreach s [dict get $first strips] {
+        lassign $s net sx y0 y1
+        lappend terminals [list $net $sx [expr {$y1 - 0.16}]]
+    }
+    set nets {}
+    foreach s [dict get $first strips] {lappend nets [lindex $s 0]}
+    foreach island $upper {lappend nets {*}[lindex $island 1]}
+    if {$upper ne {}} {lappend nets [expr {$well eq "nwell" ? "VDD" : "VSS"}]}
+    set start [expr {max([dict get $first top], [dict get $first above]) + 0.4}]
+    lassign [band [unique $nets] m3 $start 1] strack edge
+    set pins [dict get $first gates]
+    if {$upper ne {}} {
+        set second [place $upper $x [expr {$edge + 0.4}] top 0.5]
+        set right [expr {max($right, [dict get $second right])}]
+        foreach s [dict get $second strips] {
+            lassign $s net sx y0 y1
+            lappend terminals [list $net $sx [expr {$y0 + 0.16}]]
+        }
+        set pins [concat $pins [dict get $second gates]]
+        set edge [dict get $second above]
+    }
+    foreach t $terminals {
+        lassign $t net sx vy
+        set ty [dict get $strack $net]
+        via1 $sx $vy
+        rect m2 [expr {$sx - 0.13}] [expr {min($vy, $ty) - 0.185}] [expr {$sx + 0.13}] [expr {max($vy, $ty) + 0.185}]
+        via2 $sx $ty
+        dict lappend spans [list $net m3 $ty] $sx
+    }
+
+    # gates to metal2 tracks below and above
+    set thickness [lindex [band $lowgates m2 0 1] 1]
+    set gtrack [lindex [band $lowgates m2 [expr {$y + $thickness}] -1] 0]
+    set topgates {}
+    foreach p $pins {if {[lindex $p 2] eq "top"} {lappend topgates [lindex $p 0]}}
+    lassign [band [unique $topgates] m2 [expr {$edge + 0.6}] 1] uptrack edge
+    foreach p $pins {
+        lassign $p net gx side padedge
+        if {$side eq "top"} {
+            set ty [dict get $uptrack $net]
+            rect m1 [expr {$gx - 0.13}] [expr {$padedge - 0.2}] [expr {$gx + 0.13}] $ty
+        } else {
+            set ty [dict get $gtrack $net]
+            rect m1 [expr {$gx - 0.13}] $ty [expr {$gx + 0.13}] [expr {$padedge + 0.2}]
+        }
+        via1 $gx $ty v h
+        dict lappend spans [list $net m2 $ty] $gx
+    }
+
+    # cover the row and its tracks with one well, merging with the next row
+    if {$well eq "nwell"} {
+        rect nwell [expr {$x - 0.5}] [expr {$y - 0.8}] [expr {$right + 0.5}] [expr {$edge + 0.8}]
+    }
+    set tracks {}
+    dict for {key xs} $spans {
+        lappend tracks [concat $key [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    list $tracks $right $edge
+}
+
+# stack rows upwards from y, each one island list or a facing pair of them
+proc rows {stack x y} {
+    set tracks {}
+    set right $x
+    set bottom $y
+    foreach entry $stack {
+        lassign $entry lower upper
+        lassign [row $lower $upper $x $y] t x1 y1
+        set tracks [concat $tracks $t]
+        set right [expr {max($right, $x1)}]
+        set y [expr {$y1 + 1.5}]
+    }
+    list $tracks $right $bottom [expr {$y - 1.5}]
+}
+
+proc single {subrows} {
+    lmap subrow $subrows {list [chain $subrow] {}}
+}
+
+# pair up sub-rows to face each other
+proc facing {subrows} {
+    set result {}
+    for {set k 0} {$k < [llength $subrows]} {incr k 2} {
+        set upper [lindex $subrows [expr {$k + 1}]]
+        lappend result [list [chain [lindex $subrows $k]] [expr {$upper eq {} ? {} : [chain $upper]}]]
+    }
+    return $result
+}
+
+proc channelwidth {nets} {
+    set total 1.0
+    foreach net $nets {set total [expr {$total + [trackwidth $net m4] + 0.5}]}
+    return $total
+}
+
+# trunks on metal4 from x over or beside the rows; pins run to the cell edge
+proc trunks {tracks x bottom top pins} {
+    set nets [unique [lmap t $tracks {lindex $t 0}]]
+    set edge [expr {$x + 1.0}]
+    set result {}
+    foreach net $nets {
+        set w [trackwidth $net m4]
+        set tx [expr {$edge + $w / 2.0}]
+        set edge [expr {$tx + $w / 2.0 + 0.5}]
+        set ys {}
+        foreach t $tracks {
+            lassign $t n layer ty x0 x1
+            if {$n ne $net} {continue}
+            lappend ys $ty
+            set half [expr {[trackwidth $net $layer] / 2.0}]
+            set x0 [expr {min($x0 - 0.2, $tx - $w / 2.0 - 0.5)}]
+            set x1 [expr {max($x1 + 0.2, $tx + $w / 2.0)}]
+            rect $layer $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
+            if {$layer eq "m2"} {
+                via2 [expr {$tx - $w / 2.0 - 0.25}] $ty h
+                rect m3 [expr {$tx - $w / 2.0 - 0.5}] [expr {$ty - 0.2}] [expr {$tx + $w / 2.0}] [expr {$ty + 0.2}]
+            }
+            set count [expr {max(1, int(($w - 0.1) / 0.6))}]
+            for {set k 0} {$k < $count} {incr k} {
+                via3 [expr {$tx + ($k - ($count - 1) / 2.0) * 0.6}] $ty
+            }
+        }
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+        if {[dict exists $pins $net]} {
+            if {[dict get $pins $net] eq "up"} {set y1 $top} else {set y0 $bottom}
+            lappend result [list $net $tx [dict get $pins $net]]
+        }
+        rect m4 [expr {$tx - $w / 2.0}] $y0 [expr {$tx + $w / 2.0}] $y1
+    }
+    list $result $edge
+}
+
+# folder: pairs over interdigitated tails, cascodes and common-mode sources above
+proc folder {} {
+    global rowlength
+    load folder
+
+    # tails, the balance tail among them
+    set drains {S0 S1 S2 S3 S4 S5 S6 S7 SB}
+    set tails {}
+    for {set pass 0} {$pass < [fingercount tail]} {incr pass} {
+        foreach net [expr {$pass % 2 ? [lreverse $drains] : $drains}] {
+            lappend tails [lindex [fingers tail VSS NBT $net] 0]
+        }
+    }
+
+    # balance pair, then each pair with its drain on XP outside
+    set pairs {}
+    for {set k 0} {$k < [fingercount pair] / 2} {incr k} {
+        lappend pairs [list [kind pair] XP R4 SB] [list [kind pair] SB R4 XP]
+    }
+    for {set m 0} {$m < 8} {incr m} {
+        set outer [expr {$m % 2 ? "VIN" : "R$m"}]
+        set inner [expr {$m % 2 ? "R$m" : "VIN"}]
+        for {set k 0} {$k < [fingercount pair] / 2} {incr k} {
+            lappend pairs [list [kind pair] XP $outer S$m] [list [kind pair] S$m $inner XN] \
+                [list [kind pair] XN $inner S$m] [list [kind pair] S$m $outer XP]
+        }
+    }
+
+    # cascodes either side of the folding node equalizer
+    set cascodes [concat [fingers cascode XP PCAS OUTP] [fingers foldeq XP FEQB XN] \
+        [fingers cascode XN PCAS OUTN]]
+
+    # common-mode sources in pairs of fingers
+    set sources {}
+    set left(XP) [fingercount source]
+    set left(XN) [fingercount source]
+    while {$left(XP) + $left(XN) > 0} {
+        foreach net {XP XN} {
+            for {set k 0} {$k < 2 && $left($net) > 0} {incr k; incr left($net) -1} {
+                lappend sources [lindex [fingers source VDD PCM $net] 0]
+            }
+        }
+    }
+
+    # stack the rows, trunks over their right end
+    set stack [concat [single [fold $tails $rowlength(folder)]] \
+        [single [list $pairs $cascodes]] [facing [fold $sources $rowlength(folder)]]]
+    lassign [rows $stack 0 0] tracks right bottom top
+    set bottom [expr {$bottom - 1}]
+    set top [expr {$top + 1}]
+    set channel [channelwidth [unique [lmap t $tracks {lindex $t 0}]]]
+    set pins {VIN up NBT down PCM down PCAS down FEQB down OUTP down OUTN down VDD down VSS down}
+    for {set m 0} {$m < 8} {incr m} {dict set pins R$m up}
+    lassign [trunks $tracks [expr {max(0, $right - $channel)}] $bottom $top $pins] pinlist edge
+    list $pinlist [expr {max($edge, $right)}] $bottom $top
+}
+
+# node of the ring: F(4) is F(0) with its sides swapped
+proc ring {prefix index side} {
+    if {($index / 4) % 2} {set side [expr {$side eq "P" ? "N" : "P"}]}
+    return $prefix[expr {$index % 4}]$side
+}
+
+# network: one mirror array per folder output, its diode at the centre
+proc network {} {
+    global weights rowlength
+    load network
+
+    # branches on each diode node: output, gate, units
+    foreach i {0 1 2 3} {
+        foreach j {0 1 2 3} {
+            foreach side {P N} {
+                set gates [list [ring F $i $side] [ring F [expr {$i + 1}] $side] \
+                    [ring B [expr {$i - 1}] $side] [ring B [expr {$i + 1}] $side] \
+                    [ring B $i $side] [ring B [expr {$i + 2}] $side]]
+                foreach gate $gates units [lindex $weights $j] {
+                    if {$units > 0} {
+                        dict lappend branches [string replace $gate 0 0] \
+                            [list O[expr {4 * $i + $j}]$side $gate $units]
+                    }
+                }
+            }
+        }
+    }
+
+    # split every branch over two facing rows and mirror it about half the diode in each
+    set dummy [lindex [fingers branch VSS VSS VSS 1] 0]
+    set stack {}
+    foreach i {0 1 2 3} {
+        foreach side {P N} {
+            set node $i$side
+            set quarters {{} {} {} {}}
+            set turn 0
+            foreach branch [lsort -index 0 -dictionary [dict get $branches $node]] {
+                lassign $branch out gate units
+                for {set k 0} {$k < $units} {incr k} {
+                    lset quarters $turn [concat [lindex $quarters $turn] \
+                        [fingers branch VSS $gate $out 1]]
+                    set turn [expr {($turn + 1) % 4}]
+                }
+            }
+            set half [fingers diode VSS F$node F$node [expr {[fingercount diode] / 2}]]
+            set lower [concat [list $dummy] [lreverse [lindex $quarters 0]] $half \
+                [lindex $quarters 1] [list $dummy]]
+            set upper [concat [list $dummy] [lreverse [lindex $quarters 2]] $half \
+                [lindex $quarters 3] [list $dummy]]
+            lappend stack [list [chain $lower] [chain $upper]]
+        }
+    }
+
+    # switches and equalizers, then the AVG_EN inverter
+    set switches {}
+    foreach i {0 1 2 3} {
+        foreach side {P N} {
+            lappend switches {*}[fingers select F$i$side AVG_EN B$i$side] \
+                {*}[fingers release VSS AVG_ENB B$i$side]
+        }
+        lappend switches {*}[fingers diodeq F${i}P FEQ F${i}N]
+    }
+    lappend switches {*}[fingers invn VSS AVG_EN AVG_ENB]
+    lappend stack {*}[single [list $switches [fingers invp VDD AVG_EN AVG_ENB]]]
+
+    # trunks over the diodes
+    lassign [rows $stack 0 0] tracks right bottom top
+    set bottom [expr {$bottom - 1}]
+    set top [expr {$top + 1}]
+    set channel [channelwidth [unique [lmap t $tracks {lindex $t 0}]]]
+    set centre [expr {[tcl::mathfunc::max {*}[lmap t $tracks {lindex $t 4}]] / 2.0}]
+    set pins {AVG_EN down FEQ down VDD up VSS up}
+    foreach i {0 1 2 3} {
+        foreach side {P N} {dict set pins F$i$side up}
+    }
+    for {set n 0} {$n < 16} {incr n} {
+        foreach side {P N} {dict set pins O$n$side down}
+    }
+    lassign [trunks $tracks [expr {$centre - $channel / 2.0}] $bottom $top $pins] pinlist edge
+    list $pinlist $right $bottom $top
+}
+
+# decoupling arrays on NBT and PCAS
+proc decap {} {
+    global nbtcaps rowlength
+    load decap
+    set caps {}
+    for {set k 0} {$k < $nbtcaps} {incr k} {lappend caps {*}[fingers nbtcap VSS NBT VSS]}
+    set stack [single [concat [fold $caps $rowlength(decap)] \
+        [fold [fingers pcascap VDD PCAS VDD] $rowlength(decap)]]]
+    lassign [rows $stack 0 0] tracks right bottom top
+    set bottom [expr {$bottom - 1}]
+    set top [expr {$top + 1}]
+    lassign [trunks $tracks $right $bottom $top {NBT up VSS up PCAS up VDD up}] pinlist edge
+    list $pinlist $edge $bottom $top
+}
+
+# labelled port on metal in the core
+proc port_label {net layer x0 y0 x1 y1} {
+    global portorder
+    rect $layer $x0 $y0 $x1 $y1
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $net c $layer
+    port make [expr {[lsearch -exact $portorder $net] + 1}]
+}
+
+# metal4 stub from a cell edge to a channel line
+proc drop {net x y0 y1} {
+    set w [trackwidth $net m4]
+    rect m4 [expr {$x - $w / 2.0}] [expr {min($y0, $y1) - 0.2}] [expr {$x + $w / 2.0}] [expr {max($y0, $y1) + 0.2}]
+    set count [expr {max(1, int(($w - 0.1) / 0.6))}]
+    for {set k 0} {$k < $count} {incr k} {
+        via3 [expr {$x + ($k - ($count - 1) / 2.0) * 0.6}] $y1
+    }
+}
+
+# first offset from x at which a cell's pins keep clear of the given spans
+proc clear {x first last spans} {
+    while 1 {
+        set moved 0
+        foreach span $spans {
+            lassign $span a b
+            if {$x + $last > $a - 2 && $x + $first < $b + 2} {set x [expr {$b + 2 - $first}]; set moved 1}
+        }
+        if {!$moved} {return $x}
+    }
+}
+
+proc pinspan {pins} {
+    set xs {}
+    foreach pin $pins {lappend xs [lindex $pin 1]}
+    list [expr {[tcl::mathfunc::min {*}$xs] - 1.5}] [expr {[tcl::mathfunc::max {*}$xs] + 1.5}]
+}
+
+# core: four folders over the channel, network and decoupling below
+proc core {} {
+    global portorder
+    lassign [folder] folderpins folderwidth folderbottom foldertop
+    lassign [network] networkpins networkwidth networkbottom networktop
+    lassign [decap] decappins decapwidth decapbottom decaptop
+    load core
+
+    # network and decoupling placed clear of the folder pins
+    set pitch [expr {$folderwidth + 3}]
+    lassign [pinspan $folderpins] first last
+    set spans {}
+    foreach i {0 1 2 3} {
+        lappend spans [list [expr {$i * $pitch + $first}] [expr {$i * $pitch + $last}]]
+    }
+    lassign [pinspan $networkpins] first last
+    set networkx [clear 0 $first $last $spans]
+    lassign [pinspan $decappins] first last
+    set decapx [clear [expr {$networkx + $networkwidth + 2}] $first $last $spans]
+    getcell network child 0 0 parent [um $networkx] 0um
+    set decapy [expr {$networktop - $decaptop}]
+    getcell decap child 0 0 parent [um $decapx] [um $decapy]
+
+    # channel lines
+    set lines {VSS VDD NBT PCAS PCM FEQB F0P F0N F1P F1N F2P F2N F3P F3N}
+    set edge [expr {$networktop + 1.0}]
+    foreach net $lines {
+        set half [expr {[trackwidth $net m3] / 2.0 + 0.1}]
+        dict set liney $net [expr {$edge + 0.5 + $half}]
+        set edge [expr {$edge + 1.0 + 2 * $half}]
+    }
+    set foldery [expr {$edge + 1.0 - $folderbottom}]
+
+    # folder pins: down to the channel, tap inputs and VIN up
+    set vinline [expr {$foldery + $foldertop + 1.5}]
+    foreach i {0 1 2 3} {
+        set x0 [expr {$i * $pitch}]
+        getcell folder child 0 0 parent [um $x0] [um $foldery]
+        foreach pin $folderpins {
+            lassign $pin net x side
+            set x [expr {$x0 + $x}]
+            if {$side eq "down"} {
+                if {$net in {OUTP OUTN}} {set net F$i[string index $net 3]}
+                drop $net $x [expr {$foldery + $folderbottom}] [dict get $liney $net]
+                dict lappend reach $net $x
+            } elseif {$net eq "VIN"} {
+                drop VIN $x [expr {$foldery + $foldertop}] $vinline
+                dict lappend reach VIN $x
+            } else {
+                set tap T[expr {$i + 4 * [string range $net 1 end]}]
+                port_label $tap m4 [expr {$x - 0.2}] [expr {$foldery + $foldertop - 0.6}] \
+                    [expr {$x + 0.2}] [expr {$foldery + $foldertop}]
+            }
+        }
+    }
+
+    # network and decoupling pins: up to the channel, outputs and controls down as ports
+    foreach {pins x0 bottom top} [list $networkpins $networkx $networkbottom $networktop \
+            $decappins $decapx [expr {$decapy + $decapbottom}] [expr {$decapy + $decaptop}]] {
+        foreach pin $pins {
+            lassign $pin net x side
+            set x [expr {$x0 + $x}]
+            if {$side eq "up"} {
+                drop $net $x $top [dict get $liney $net]
+                dict lappend reach $net $x
+            } else {
+                port_label $net m4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.6}]
+            }
+        }
+    }
+
+    # draw each line between its outermost pins, ports labelled at the left end
+    dict set liney VIN $vinline
+    foreach net [concat $lines VIN] {
+        set y [dict get $liney $net]
+        set half [expr {[trackwidth $net m3] / 2.0}]
+        set x0 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 1.5}]
+        set x1 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 1.5}]
+        rect m3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+        if {$net in $portorder} {
+            port_label $net m3 $x0 [expr {$y - $half}] [expr {$x0 + 1}] [expr {$y + $half}]
+        }
+    }
+}
+
+# build the core from the cells' port order
+set root [file dirname [file dirname [file normalize [info script]]]]
+set netlist [open $root/cells/core.spice]
+set text [string map {"\n+" " "} [read $netlist]]
+close $netlist
+regexp -line {^\.subckt core (.*)$} $text line ports
+set portorder [regexp -all -inline {\S+} $ports]
+
+drc off
+core
+load core
+file mkdir $root/build/layout
+gds write $root/build/layout/core.gds
+select top cell
+lassign [box values] x0 y0 x1 y1
+puts [format "layout: core %.1f um x %.1f um in build/layout/core.gds" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
+quit -noprompt
