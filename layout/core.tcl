@@ -44,6 +44,9 @@ set width(supply,m2) 0.28
 set width(supply,m3) 0.8
 set width(supply,m4) 2.0
 
+# space between trunks, wide to keep long neighbours apart
+set trunkspace 1.5
+
 proc ongrid {value} {expr {round($value * 200) / 200.0}}
 proc um {value} {return "[ongrid $value]um"}
 
@@ -412,20 +415,22 @@ proc facing {subrows} {
 }
 
 proc channelwidth {nets} {
+    global trunkspace
     set total 1.0
-    foreach net $nets {set total [expr {$total + [trackwidth $net m4] + 0.5}]}
+    foreach net $nets {set total [expr {$total + [trackwidth $net m4] + $trunkspace}]}
     return $total
 }
 
 # trunks on metal4 from x over or beside the rows; pins run to the cell edge
 proc trunks {tracks x bottom top pins} {
+    global trunkspace
     set nets [unique [lmap t $tracks {lindex $t 0}]]
     set edge [expr {$x + 1.0}]
     set result {}
     foreach net $nets {
         set w [trackwidth $net m4]
         set tx [expr {$edge + $w / 2.0}]
-        set edge [expr {$tx + $w / 2.0 + 0.5}]
+        set edge [expr {$tx + $w / 2.0 + $trunkspace}]
         set ys {}
         foreach t $tracks {
             lassign $t n layer ty x0 x1
@@ -628,22 +633,24 @@ proc drop {net x y0 y1} {
     }
 }
 
-# first offset from x at which a cell's pins keep clear of the given spans
-proc clear {x first last spans} {
+# first offset from x at which no stub rising from below crosses one dropping from above
+proc clear {x rising dropping liney} {
     while 1 {
-        set moved 0
-        foreach span $spans {
-            lassign $span a b
-            if {$x + $last > $a - 2 && $x + $first < $b + 2} {set x [expr {$b + 2 - $first}]; set moved 1}
+        set hit 0
+        foreach up $rising {
+            lassign $up net ux
+            foreach down $dropping {
+                lassign $down other dx
+                if {$net eq $other} {continue}
+                set room [expr {([trackwidth $net m4] + [trackwidth $other m4]) / 2.0 + 0.5}]
+                if {abs($x + $ux - $dx) < $room && [dict get $liney $other] < [dict get $liney $net] + 1.0} {
+                    set hit 1
+                }
+            }
         }
-        if {!$moved} {return $x}
+        if {!$hit} {return $x}
+        set x [expr {$x + 0.5}]
     }
-}
-
-proc pinspan {pins} {
-    set xs {}
-    foreach pin $pins {lappend xs [lindex $pin 1]}
-    list [expr {[tcl::mathfunc::min {*}$xs] - 1.5}] [expr {[tcl::mathfunc::max {*}$xs] + 1.5}]
 }
 
 # core: four folders over the channel, network and decoupling below
@@ -654,23 +661,8 @@ proc core {} {
     lassign [decap] decappins decapwidth decapbottom decaptop
     load core
 
-    # network and decoupling placed clear of the folder pins
-    set pitch [expr {$folderwidth + 3}]
-    lassign [pinspan $folderpins] first last
-    set spans {}
-    foreach i {0 1 2 3} {
-        lappend spans [list [expr {$i * $pitch + $first}] [expr {$i * $pitch + $last}]]
-    }
-    lassign [pinspan $networkpins] first last
-    set networkx [clear 0 $first $last $spans]
-    lassign [pinspan $decappins] first last
-    set decapx [clear [expr {$networkx + $networkwidth + 2}] $first $last $spans]
-    getcell network child 0 0 parent [um $networkx] 0um
-    set decapy [expr {$networktop - $decaptop}]
-    getcell decap child 0 0 parent [um $decapx] [um $decapy]
-
-    # channel lines
-    set lines {VSS VDD NBT PCAS PCM FEQB F0P F0N F1P F1N F2P F2N F3P F3N}
+    # order the channel lines, those the network uses lowest
+    set lines {F0P F0N F1P F1N F2P F2N F3P F3N VSS VDD NBT PCAS PCM FEQB}
     set edge [expr {$networktop + 1.0}]
     foreach net $lines {
         set half [expr {[trackwidth $net m3] / 2.0 + 0.1}]
@@ -678,6 +670,24 @@ proc core {} {
         set edge [expr {$edge + 1.0 + 2 * $half}]
     }
     set foldery [expr {$edge + 1.0 - $folderbottom}]
+
+    # place the network and the decoupling where their stubs miss the folders' ones
+    set pitch [expr {$folderwidth + 3}]
+    set dropping {}
+    foreach i {0 1 2 3} {
+        foreach pin $folderpins {
+            lassign $pin net x side
+            if {$net in {OUTP OUTN}} {set net F$i[string index $net 3]}
+            if {$side eq "down"} {lappend dropping [list $net [expr {$i * $pitch + $x}]]}
+        }
+    }
+    set rising [lsearch -all -inline -index 2 $networkpins up]
+    set networkx [clear 0 $rising $dropping $liney]
+    set rising [lsearch -all -inline -index 2 $decappins up]
+    set decapx [clear [expr {$networkx + $networkwidth + 3}] $rising $dropping $liney]
+    getcell network child 0 0 parent [um $networkx] 0um
+    set decapy [expr {$networktop - $decaptop}]
+    getcell decap child 0 0 parent [um $decapx] [um $decapy]
 
     # folder pins: down to the channel, tap inputs and VIN up
     set vinline [expr {$foldery + $foldertop + 1.5}]
