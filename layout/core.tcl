@@ -18,7 +18,7 @@ set sizes {
     pcascap  {pfet_01v8     120   5    12}
 }
 
-# branch units of network output 4i+j: F(i) F(i+1) B(i-1) B(i+1) B(i) B(i+2)
+# branch units of network output 4i+j from F(i) F(i+1) B(i-1) B(i+1) B(i) B(i+2)
 set weights {
     {12 0 4 4 0 0}
     {9  3 3 3 1 1}
@@ -27,16 +27,16 @@ set weights {
 }
 set nbtcaps 8
 
-# latch-up: every diffusion within 15 um of a tap
+# latch-up: no diffusion more than 15 um from a tap
 set islandlength 24
 set tapspacing 26
 
-# longest row in um
+# longest rows in um
 set rowlength(folder) 100
 set rowlength(decap) 140
 
-# wire widths: band tracks, trunks
-set wide {VDD VSS}
+# wire widths
+set supplies {VDD VSS}
 set width(m2) 0.28
 set width(m3) 0.34
 set width(m4) 0.4
@@ -44,7 +44,7 @@ set width(supply,m2) 0.28
 set width(supply,m3) 0.8
 set width(supply,m4) 2.0
 
-# space between trunks, wide to keep long neighbours apart
+# Trunks run side by side for up to 200 um, so they are kept 1.5 um apart to cut their coupling.
 set trunkspace 1.5
 
 proc ongrid {value} {expr {round($value * 200) / 200.0}}
@@ -81,16 +81,22 @@ proc via3 {x y} {
 }
 
 proc trackwidth {net layer} {
-    global wide width
-    if {$net in $wide} {return $width(supply,$layer)}
+    global supplies width
+    if {$net in $supplies} {return $width(supply,$layer)}
     return $width($layer)
 }
 
-# finger geometry of a size entry: type, finger width, length
+proc unique {items} {
+    set result {}
+    foreach item $items {if {$item ni $result} {lappend result $item}}
+    return $result
+}
+
+# finger of a size entry: type, finger width, length
 proc kind {name} {
     global sizes
-    lassign [dict get $sizes $name] type total length nf
-    list $type [ongrid [expr {double($total) / $nf}]] $length
+    lassign [dict get $sizes $name] type total length count
+    list $type [ongrid [expr {double($total) / $count}]] $length
 }
 
 proc fingercount {name} {
@@ -98,13 +104,13 @@ proc fingercount {name} {
     lindex [dict get $sizes $name] 3
 }
 
-# n fingers of one device, source side listed first
+# fingers of one device, the source side first
 proc fingers {name left gate right {count {}}} {
     if {$count eq {}} {set count [fingercount $name]}
     lrepeat $count [list [kind $name] $left $gate $right]
 }
 
-# islands of shared diffusion from an ordered finger list, short enough for the taps between them
+# islands of shared diffusion along a finger list, short enough for taps between them
 proc chain {fingerlist} {
     global islandlength
     set islands {}
@@ -129,9 +135,9 @@ proc chain {fingerlist} {
     lappend islands [list $kind $strips $gates]
 }
 
-# split an ordered finger list into rows no longer than the cell allows
+# split a finger list into rows no longer than the limit
 proc fold {fingerlist limit} {
-    lassign [lindex $fingerlist 0 0] type finger length
+    set length [lindex $fingerlist 0 0 2]
     set pitch [expr {max($length, 0.185) + 0.29}]
     set rows [expr {int(ceil([llength $fingerlist] * $pitch / $limit))}]
     set size [expr {int(ceil(double([llength $fingerlist]) / $rows))}]
@@ -142,38 +148,52 @@ proc fold {fingerlist limit} {
     return $result
 }
 
-# generate a device once, gates contacted on one side where its length allows, and find its terminals
-proc device {kind nf side} {
-    global geometry
-    lassign $kind type finger length
-    set key [list $type $finger $length $nf $side]
-    if {[info exists geometry($key)]} {return $geometry($key)}
+proc single {subrows} {
+    lmap subrow $subrows {list [chain $subrow] {}}
+}
 
-    # a selected instance would stand in for the cell being drawn
+# pair sub-rows to face each other
+proc facing {subrows} {
+    set result {}
+    for {set k 0} {$k < [llength $subrows]} {incr k 2} {
+        set upper [lindex $subrows [expr {$k + 1}]]
+        lappend result [list [chain [lindex $subrows $k]] [expr {$upper eq {} ? {} : [chain $upper]}]]
+    }
+    return $result
+}
+
+# generate a device once, gates contacted on one side where its length allows, and find its terminals
+proc device {kind count side} {
+    global devices
+    lassign $kind type finger length
+    set key [list $type $finger $length $count $side]
+    if {[info exists devices($key)]} {return $devices($key)}
+
+    # Clear the selection first, because a selected instance stands in for the cell being drawn.
     select clear
     set parent [cellname list self]
     load scratch
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type scratch_device w $finger l $length nf $nf \
+    magic::gencell sky130::sky130_fd_pr__$type scratch_device w $finger l $length nf $count \
         guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}]
     set cell [instance list celldef scratch_device]
     select cell scratch_device
     delete
     load $cell
 
-    # find the diffusion from its contacts
+    # find the strips from the contacts
     set contact [expr {[string match pfet* $type] ? "pdc" : "ndc"}]
     lassign [extent $contact -1e3 -1e3 1e3 1e3] x0 y0 x1 y1
     set strips {}
-    set step [expr {($x1 - $x0 - 0.17) / $nf}]
-    for {set k 0} {$k <= $nf} {incr k} {lappend strips [expr {$x0 + 0.085 + $k * $step}]}
+    set step [expr {($x1 - $x0 - 0.17) / $count}]
+    for {set k 0} {$k <= $count} {incr k} {lappend strips [expr {$x0 + 0.085 + $k * $step}]}
     set bottom [expr {$y0 - 0.06}]
     set top [expr {$y1 + 0.06}]
 
-    # find the gate contacts above and below
+    # find the gate contacts
     set gates {}
     set sides {}
-    for {set k 0} {$k < $nf} {incr k} {
+    for {set k 0} {$k < $count} {incr k} {
         set x [expr {$x0 + 0.085 + ($k + 0.5) * $step}]
         lappend gates $x
         set found {}
@@ -185,9 +205,8 @@ proc device {kind nf side} {
     set below [extent m1 -1e3 -1e3 1e3 [expr {$bottom - 0.005}]]
     load $parent
 
-    set geometry($key) [dict create cell $cell left [expr {$x0 - 0.06}] right [expr {$x1 + 0.06}] \
-        bottom $bottom top $top strips $strips gates $gates sides $sides \
-        above [expr {$above eq {} ? $top : [lindex $above 3]}] \
+    set devices($key) [dict create cell $cell bottom $bottom top $top strips $strips \
+        gates $gates sides $sides above [expr {$above eq {} ? $top : [lindex $above 3]}] \
         below [expr {$below eq {} ? $bottom : [lindex $below 1]}]]
 }
 
@@ -197,9 +216,7 @@ proc extent {layer x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     select area $layer
     if {[lindex [what -list] 0] eq {}} {return {}}
-    set result {}
-    foreach value [select bbox] {lappend result [expr {$value / 200.0}]}
-    return $result
+    lmap value [select bbox] {expr {$value / 200.0}}
 }
 
 # substrate or well tap as a vertical strip
@@ -212,7 +229,7 @@ proc tap {well x y0 y1} {
     rect m1 [expr {$x - 0.115}] [expr {$y0 + 0.06}] [expr {$x + 0.115}] [expr {$y1 - 0.06}]
 }
 
-# horizontal band of tracks, one per net, stacked from y away from the row
+# tracks of one layer, stacked from y in the given direction
 proc band {nets layer y direction} {
     set tracks {}
     set edge $y
@@ -225,14 +242,9 @@ proc band {nets layer y direction} {
     list $tracks $edge
 }
 
-proc unique {items} {
-    set result {}
-    foreach item $items {if {$item ni $result} {lappend result $item}}
-    return $result
-}
-
-# place islands with their diffusion bottom at y, taps between them; in a facing row every
-# strip sits on a grid of the finger pitch, offset by the given fraction of it
+# Place islands with their diffusion from y, with taps between them. In a facing row each strip
+# sits on a grid of the finger pitch, offset by the given fraction of it, so that the strips of
+# the two rows never share an x.
 proc place {islands x y side {offset {}}} {
     global tapspacing
     set well psub
@@ -250,34 +262,33 @@ proc place {islands x y side {offset {}}} {
         set taps [list $x]
         set cursor [expr {$x + 0.745}]
     } else {
-        lassign [lindex $islands 0] kind nets gatenets
-        set pitch [expr {[lindex $kind 2] + 0.29}]
-        if {$pitch < 0.85} {error "facing rows need a finger pitch of 0.85 um, not $pitch"}
+        set pitch [expr {[lindex $islands 0 0 2] + 0.29}]
+        if {$pitch < 0.85} {error "layout: facing rows need a finger pitch of 0.85 um, not $pitch"}
         set taps [list [expr {$x + $offset * $pitch}]]
         set cursor [expr {[lindex $taps 0] + $pitch}]
     }
     foreach island $islands {
         lassign $island kind nets gatenets
-        set g [device $kind [llength $gatenets] $side]
-        set first [lindex [dict get $g strips] 0]
-        set last [lindex [dict get $g strips] end]
+        set shape [device $kind [llength $gatenets] $side]
+        set first [lindex [dict get $shape strips] 0]
+        set last [lindex [dict get $shape strips] end]
         if {$cursor + $last - $first - [lindex $taps end] > $tapspacing} {
             lappend taps $cursor
             set cursor [expr {$cursor + max($pitch, 0.745)}]
         }
         set ox [expr {$cursor - $first}]
-        set oy [expr {$y - [dict get $g bottom]}]
+        set oy [expr {$y - [dict get $shape bottom]}]
         box values [um $ox] [um $oy] [um $ox] [um $oy]
-        getcell [dict get $g cell] child 0 0 parent [um $ox] [um $oy]
+        getcell [dict get $shape cell] child 0 0 parent [um $ox] [um $oy]
 
-        set striptop [expr {$oy + [dict get $g top]}]
+        set striptop [expr {$oy + [dict get $shape top]}]
         set top [expr {max($top, $striptop)}]
-        foreach sx [dict get $g strips] net $nets {
+        foreach sx [dict get $shape strips] net $nets {
             lappend strips [list $net [expr {$ox + $sx}] $y $striptop]
         }
-        set padtop [expr {$oy + [dict get $g above]}]
-        set padbottom [expr {$oy + [dict get $g below]}]
-        foreach gx [dict get $g gates] found [dict get $g sides] net $gatenets {
+        set padtop [expr {$oy + [dict get $shape above]}]
+        set padbottom [expr {$oy + [dict get $shape below]}]
+        foreach gx [dict get $shape gates] found [dict get $shape sides] net $gatenets {
             if {"top" in $found} {lappend gates [list $net [expr {$ox + $gx}] top $padtop]}
             if {"bottom" in $found} {lappend gates [list $net [expr {$ox + $gx}] bottom $padbottom]}
         }
@@ -302,9 +313,9 @@ proc depth {islands side} {
     set nets {}
     foreach island $islands {
         lassign $island kind strips gates
-        set g [device $kind [llength $gates] $side]
-        set depth [expr {max($depth, [dict get $g bottom] - [dict get $g below])}]
-        foreach found [dict get $g sides] net $gates {
+        set shape [device $kind [llength $gates] $side]
+        set depth [expr {max($depth, [dict get $shape bottom] - [dict get $shape below])}]
+        foreach found [dict get $shape sides] net $gates {
             if {"bottom" in $found} {lappend nets $net}
         }
     }
@@ -313,8 +324,9 @@ proc depth {islands side} {
     list [expr {$depth + 0.4 + [lindex [band $nets m2 0 1] 1]}] $nets
 }
 
-# one row from y up: strips to metal3 tracks above it, gates to metal2 tracks beyond;
-# a second row above faces it and shares the strip tracks, its gates contacted on top
+# One row from y up, its strips on metal3 tracks above it and its gates on metal2 tracks beyond.
+# An upper row may face it across the strip tracks and share them; the lower row then has its
+# gates contacted below and the upper one above.
 proc row {lower upper x y} {
     set lowerside [expr {$upper eq {} ? "top" : "bottom"}]
     lassign [depth $lower $lowerside] drop lowgates
@@ -323,58 +335,61 @@ proc row {lower upper x y} {
     set right [dict get $first right]
     set spans {}
 
-    # lower strips up and upper strips down to the shared tracks
-    set terminals {}
-    foreach s [dict get $first strips] {
-        lassign $s net sx y0 y1
-        lappend terminals [list $net $sx [expr {$y1 - 0.16}]]
+    # assign the strip tracks
+    set vias {}
+    foreach strip [dict get $first strips] {
+        lassign $strip net sx y0 y1
+        lappend vias [list $net $sx [expr {$y1 - 0.16}]]
     }
-    set nets {}
-    foreach s [dict get $first strips] {lappend nets [lindex $s 0]}
+    set nets [lmap via $vias {lindex $via 0}]
     foreach island $upper {lappend nets {*}[lindex $island 1]}
     if {$upper ne {}} {lappend nets [expr {$well eq "nwell" ? "VDD" : "VSS"}]}
     set start [expr {max([dict get $first top], [dict get $first above]) + 0.4}]
-    lassign [band [unique $nets] m3 $start 1] strack edge
+    lassign [band [unique $nets] m3 $start 1] striptracks edge
     set pins [dict get $first gates]
+
+    # place the facing row
     if {$upper ne {}} {
         set second [place $upper $x [expr {$edge + 0.4}] top 0.5]
         set right [expr {max($right, [dict get $second right])}]
-        foreach s [dict get $second strips] {
-            lassign $s net sx y0 y1
-            lappend terminals [list $net $sx [expr {$y0 + 0.16}]]
+        foreach strip [dict get $second strips] {
+            lassign $strip net sx y0 y1
+            lappend vias [list $net $sx [expr {$y0 + 0.16}]]
         }
         set pins [concat $pins [dict get $second gates]]
         set edge [dict get $second above]
     }
-    foreach t $terminals {
-        lassign $t net sx vy
-        set ty [dict get $strack $net]
+
+    # connect the strips
+    foreach via $vias {
+        lassign $via net sx vy
+        set ty [dict get $striptracks $net]
         via1 $sx $vy
         rect m2 [expr {$sx - 0.13}] [expr {min($vy, $ty) - 0.185}] [expr {$sx + 0.13}] [expr {max($vy, $ty) + 0.185}]
         via2 $sx $ty
         dict lappend spans [list $net m3 $ty] $sx
     }
 
-    # gates to metal2 tracks below and above
+    # connect the gates below and above
     set thickness [lindex [band $lowgates m2 0 1] 1]
-    set gtrack [lindex [band $lowgates m2 [expr {$y + $thickness}] -1] 0]
-    set topgates {}
-    foreach p $pins {if {[lindex $p 2] eq "top"} {lappend topgates [lindex $p 0]}}
-    lassign [band [unique $topgates] m2 [expr {$edge + 0.6}] 1] uptrack edge
-    foreach p $pins {
-        lassign $p net gx side padedge
+    set lowtracks [lindex [band $lowgates m2 [expr {$y + $thickness}] -1] 0]
+    set highgates {}
+    foreach pin $pins {if {[lindex $pin 2] eq "top"} {lappend highgates [lindex $pin 0]}}
+    lassign [band [unique $highgates] m2 [expr {$edge + 0.6}] 1] hightracks edge
+    foreach pin $pins {
+        lassign $pin net gx side padedge
         if {$side eq "top"} {
-            set ty [dict get $uptrack $net]
+            set ty [dict get $hightracks $net]
             rect m1 [expr {$gx - 0.13}] [expr {$padedge - 0.2}] [expr {$gx + 0.13}] $ty
         } else {
-            set ty [dict get $gtrack $net]
+            set ty [dict get $lowtracks $net]
             rect m1 [expr {$gx - 0.13}] $ty [expr {$gx + 0.13}] [expr {$padedge + 0.2}]
         }
         via1 $gx $ty v h
         dict lappend spans [list $net m2 $ty] $gx
     }
 
-    # cover the row and its tracks with one well, merging with the next row
+    # cover the row with one well, merging with the next row
     if {$well eq "nwell"} {
         rect nwell [expr {$x - 0.5}] [expr {$y - 0.8}] [expr {$right + 0.5}] [expr {$edge + 0.8}]
     }
@@ -385,56 +400,44 @@ proc row {lower upper x y} {
     list $tracks $right $edge
 }
 
-# stack rows upwards from y, each one island list or a facing pair of them
+# stack rows upwards from y
 proc rows {stack x y} {
     set tracks {}
     set right $x
     set bottom $y
     foreach entry $stack {
         lassign $entry lower upper
-        lassign [row $lower $upper $x $y] t x1 y1
-        set tracks [concat $tracks $t]
-        set right [expr {max($right, $x1)}]
-        set y [expr {$y1 + 1.5}]
+        lassign [row $lower $upper $x $y] rowtracks rowright rowtop
+        set tracks [concat $tracks $rowtracks]
+        set right [expr {max($right, $rowright)}]
+        set y [expr {$rowtop + 1.5}]
     }
     list $tracks $right $bottom [expr {$y - 1.5}]
 }
 
-proc single {subrows} {
-    lmap subrow $subrows {list [chain $subrow] {}}
-}
-
-# pair up sub-rows to face each other
-proc facing {subrows} {
-    set result {}
-    for {set k 0} {$k < [llength $subrows]} {incr k 2} {
-        set upper [lindex $subrows [expr {$k + 1}]]
-        lappend result [list [chain [lindex $subrows $k]] [expr {$upper eq {} ? {} : [chain $upper]}]]
-    }
-    return $result
-}
-
-proc channelwidth {nets} {
+proc channelwidth {tracks} {
     global trunkspace
     set total 1.0
-    foreach net $nets {set total [expr {$total + [trackwidth $net m4] + $trunkspace}]}
+    foreach net [unique [lmap track $tracks {lindex $track 0}]] {
+        set total [expr {$total + [trackwidth $net m4] + $trunkspace}]
+    }
     return $total
 }
 
-# trunks on metal4 from x over or beside the rows; pins run to the cell edge
+# Run a metal4 trunk for each net from x on, over or beside the rows, and extend each pin's
+# trunk to the cell edge.
 proc trunks {tracks x bottom top pins} {
     global trunkspace
-    set nets [unique [lmap t $tracks {lindex $t 0}]]
     set edge [expr {$x + 1.0}]
     set result {}
-    foreach net $nets {
+    foreach net [unique [lmap track $tracks {lindex $track 0}]] {
         set w [trackwidth $net m4]
         set tx [expr {$edge + $w / 2.0}]
         set edge [expr {$tx + $w / 2.0 + $trunkspace}]
         set ys {}
-        foreach t $tracks {
-            lassign $t n layer ty x0 x1
-            if {$n ne $net} {continue}
+        foreach track $tracks {
+            lassign $track name layer ty x0 x1
+            if {$name ne $net} {continue}
             lappend ys $ty
             set half [expr {[trackwidth $net $layer] / 2.0}]
             set x0 [expr {min($x0 - 0.2, $tx - $w / 2.0 - 0.5)}]
@@ -460,21 +463,27 @@ proc trunks {tracks x bottom top pins} {
     list $result $edge
 }
 
-# folder: pairs over interdigitated tails, cascodes and common-mode sources above
+proc report {name right bottom top} {
+    puts [format "layout: %s %.1f um x %.1f um" $name $right [expr {$top - $bottom}]]
+}
+
+# folder: interdigitated tails, common-centroid pairs, cascodes and common-mode sources
 proc folder {} {
     global rowlength
     load folder
 
-    # tails, the balance tail among them
+    # interdigitate the tails and the balance tail
     set drains {S0 S1 S2 S3 S4 S5 S6 S7 SB}
     set tails {}
     for {set pass 0} {$pass < [fingercount tail]} {incr pass} {
         foreach net [expr {$pass % 2 ? [lreverse $drains] : $drains}] {
-            lappend tails [lindex [fingers tail VSS NBT $net] 0]
+            lappend tails {*}[fingers tail VSS NBT $net 1]
         }
     }
 
-    # balance pair, then each pair with its drain on XP outside
+    # Chain the balance pair and the eight pairs on shared diffusion. Each pair is ABBA with its
+    # source in the middle of each half and the device that drains to XP outside.
+    if {[fingercount pair] % 2} {error "layout: the pairs need an even finger count"}
     set pairs {}
     for {set k 0} {$k < [fingercount pair] / 2} {incr k} {
         lappend pairs [list [kind pair] XP R4 SB] [list [kind pair] SB R4 XP]
@@ -488,18 +497,18 @@ proc folder {} {
         }
     }
 
-    # cascodes either side of the folding node equalizer
+    # put the equalizer between the cascodes
     set cascodes [concat [fingers cascode XP PCAS OUTP] [fingers foldeq XP FEQB XN] \
         [fingers cascode XN PCAS OUTN]]
 
-    # common-mode sources in pairs of fingers
+    # interdigitate the common-mode sources two fingers at a time
     set sources {}
     set left(XP) [fingercount source]
     set left(XN) [fingercount source]
     while {$left(XP) + $left(XN) > 0} {
         foreach net {XP XN} {
             for {set k 0} {$k < 2 && $left($net) > 0} {incr k; incr left($net) -1} {
-                lappend sources [lindex [fingers source VDD PCM $net] 0]
+                lappend sources {*}[fingers source VDD PCM $net 1]
             }
         }
     }
@@ -510,25 +519,27 @@ proc folder {} {
     lassign [rows $stack 0 0] tracks right bottom top
     set bottom [expr {$bottom - 1}]
     set top [expr {$top + 1}]
-    set channel [channelwidth [unique [lmap t $tracks {lindex $t 0}]]]
     set pins {VIN up NBT down PCM down PCAS down FEQB down OUTP down OUTN down VDD down VSS down}
     for {set m 0} {$m < 8} {incr m} {dict set pins R$m up}
-    lassign [trunks $tracks [expr {max(0, $right - $channel)}] $bottom $top $pins] pinlist edge
-    list $pinlist [expr {max($edge, $right)}] $bottom $top
+    set channel [expr {max(0, $right - [channelwidth $tracks])}]
+    lassign [trunks $tracks $channel $bottom $top $pins] pinlist edge
+    set right [expr {max($edge, $right)}]
+    report folder $right $bottom $top
+    list $pinlist $right $bottom $top
 }
 
-# node of the ring: F(4) is F(0) with its sides swapped
+# ring node: F(4) is F(0) with its sides swapped
 proc ring {prefix index side} {
     if {($index / 4) % 2} {set side [expr {$side eq "P" ? "N" : "P"}]}
     return $prefix[expr {$index % 4}]$side
 }
 
-# network: one mirror array per folder output, its diode at the centre
+# network: one mirror array on each folder output, its diode at the centre
 proc network {} {
-    global weights rowlength
+    global weights
     load network
 
-    # branches on each diode node: output, gate, units
+    # collect the branches on each diode node: output, gate, units
     foreach i {0 1 2 3} {
         foreach j {0 1 2 3} {
             foreach side {P N} {
@@ -537,7 +548,7 @@ proc network {} {
                     [ring B $i $side] [ring B [expr {$i + 2}] $side]]
                 foreach gate $gates units [lindex $weights $j] {
                     if {$units > 0} {
-                        dict lappend branches [string replace $gate 0 0] \
+                        dict lappend branches [string range $gate 1 end] \
                             [list O[expr {4 * $i + $j}]$side $gate $units]
                     }
                 }
@@ -545,32 +556,28 @@ proc network {} {
         }
     }
 
-    # split every branch over two facing rows and mirror it about half the diode in each
-    set dummy [lindex [fingers branch VSS VSS VSS 1] 0]
+    # deal the units of every branch into four quarters, mirrored about the diode halves
+    set dummy [fingers branch VSS VSS VSS 1]
     set stack {}
-    foreach i {0 1 2 3} {
-        foreach side {P N} {
-            set node $i$side
-            set quarters {{} {} {} {}}
-            set turn 0
-            foreach branch [lsort -index 0 -dictionary [dict get $branches $node]] {
-                lassign $branch out gate units
-                for {set k 0} {$k < $units} {incr k} {
-                    lset quarters $turn [concat [lindex $quarters $turn] \
-                        [fingers branch VSS $gate $out 1]]
-                    set turn [expr {($turn + 1) % 4}]
-                }
+    foreach node {0P 0N 1P 1N 2P 2N 3P 3N} {
+        set quarters {{} {} {} {}}
+        set turn 0
+        foreach branch [lsort -index 0 -dictionary [dict get $branches $node]] {
+            lassign $branch out gate units
+            for {set k 0} {$k < $units} {incr k} {
+                lset quarters $turn [concat [lindex $quarters $turn] [fingers branch VSS $gate $out 1]]
+                set turn [expr {($turn + 1) % 4}]
             }
-            set half [fingers diode VSS F$node F$node [expr {[fingercount diode] / 2}]]
-            set lower [concat [list $dummy] [lreverse [lindex $quarters 0]] $half \
-                [lindex $quarters 1] [list $dummy]]
-            set upper [concat [list $dummy] [lreverse [lindex $quarters 2]] $half \
-                [lindex $quarters 3] [list $dummy]]
-            lappend stack [list [chain $lower] [chain $upper]]
         }
+        set half [expr {[fingercount diode] / 2}]
+        set lower [concat $dummy [lreverse [lindex $quarters 0]] \
+            [fingers diode VSS F$node F$node $half] [lindex $quarters 1] $dummy]
+        set upper [concat $dummy [lreverse [lindex $quarters 2]] \
+            [fingers diode VSS F$node F$node [expr {[fingercount diode] - $half}]] [lindex $quarters 3] $dummy]
+        lappend stack [list [chain $lower] [chain $upper]]
     }
 
-    # switches and equalizers, then the AVG_EN inverter
+    # add the switches, equalizers and AVG_EN inverter
     set switches {}
     foreach i {0 1 2 3} {
         foreach side {P N} {
@@ -582,20 +589,19 @@ proc network {} {
     lappend switches {*}[fingers invn VSS AVG_EN AVG_ENB]
     lappend stack {*}[single [list $switches [fingers invp VDD AVG_EN AVG_ENB]]]
 
-    # trunks over the diodes
+    # stack the rows, trunks over the diodes
     lassign [rows $stack 0 0] tracks right bottom top
     set bottom [expr {$bottom - 1}]
     set top [expr {$top + 1}]
-    set channel [channelwidth [unique [lmap t $tracks {lindex $t 0}]]]
-    set centre [expr {[tcl::mathfunc::max {*}[lmap t $tracks {lindex $t 4}]] / 2.0}]
     set pins {AVG_EN down FEQ down VDD up VSS up}
-    foreach i {0 1 2 3} {
-        foreach side {P N} {dict set pins F$i$side up}
-    }
+    foreach node {0P 0N 1P 1N 2P 2N 3P 3N} {dict set pins F$node up}
     for {set n 0} {$n < 16} {incr n} {
         foreach side {P N} {dict set pins O$n$side down}
     }
-    lassign [trunks $tracks [expr {$centre - $channel / 2.0}] $bottom $top $pins] pinlist edge
+    set centre [expr {[tcl::mathfunc::max {*}[lmap track $tracks {lindex $track 4}]] / 2.0}]
+    set channel [expr {$centre - [channelwidth $tracks] / 2.0}]
+    set pinlist [lindex [trunks $tracks $channel $bottom $top $pins] 0]
+    report network $right $bottom $top
     list $pinlist $right $bottom $top
 }
 
@@ -610,12 +616,13 @@ proc decap {} {
     lassign [rows $stack 0 0] tracks right bottom top
     set bottom [expr {$bottom - 1}]
     set top [expr {$top + 1}]
-    lassign [trunks $tracks $right $bottom $top {NBT up VSS up PCAS up VDD up}] pinlist edge
-    list $pinlist $edge $bottom $top
+    lassign [trunks $tracks $right $bottom $top {NBT up VSS up PCAS up VDD up}] pinlist right
+    report decap $right $bottom $top
+    list $pinlist $right $bottom $top
 }
 
 # labelled port on metal in the core
-proc port_label {net layer x0 y0 x1 y1} {
+proc portlabel {net layer x0 y0 x1 y1} {
     global portorder
     rect $layer $x0 $y0 $x1 $y1
     box values [um $x0] [um $y0] [um $x1] [um $y1]
@@ -624,7 +631,7 @@ proc port_label {net layer x0 y0 x1 y1} {
 }
 
 # metal4 stub from a cell edge to a channel line
-proc drop {net x y0 y1} {
+proc stub {net x y0 y1} {
     set w [trackwidth $net m4]
     rect m4 [expr {$x - $w / 2.0}] [expr {min($y0, $y1) - 0.2}] [expr {$x + $w / 2.0}] [expr {max($y0, $y1) + 0.2}]
     set count [expr {max(1, int(($w - 0.1) / 0.6))}]
@@ -653,7 +660,7 @@ proc clear {x rising dropping liney} {
     }
 }
 
-# core: four folders over the channel, network and decoupling below
+# core: four folders over a channel, the network and the decoupling below it
 proc core {} {
     global portorder
     lassign [folder] folderpins folderwidth folderbottom foldertop
@@ -661,7 +668,7 @@ proc core {} {
     lassign [decap] decappins decapwidth decapbottom decaptop
     load core
 
-    # order the channel lines, those the network uses lowest
+    # order the channel lines, those of the network lowest
     set lines {F0P F0N F1P F1N F2P F2N F3P F3N VSS VDD NBT PCAS PCM FEQB}
     set edge [expr {$networktop + 1.0}]
     foreach net $lines {
@@ -671,7 +678,7 @@ proc core {} {
     }
     set foldery [expr {$edge + 1.0 - $folderbottom}]
 
-    # place the network and the decoupling where their stubs miss the folders' ones
+    # place the network and the decoupling where their stubs miss those of the folders
     set pitch [expr {$folderwidth + 3}]
     set dropping {}
     foreach i {0 1 2 3} {
@@ -681,15 +688,14 @@ proc core {} {
             if {$side eq "down"} {lappend dropping [list $net [expr {$i * $pitch + $x}]]}
         }
     }
-    set rising [lsearch -all -inline -index 2 $networkpins up]
-    set networkx [clear 0 $rising $dropping $liney]
-    set rising [lsearch -all -inline -index 2 $decappins up]
-    set decapx [clear [expr {$networkx + $networkwidth + 3}] $rising $dropping $liney]
-    getcell network child 0 0 parent [um $networkx] 0um
+    set networkx [clear 0 [lsearch -all -inline -index 2 $networkpins up] $dropping $liney]
+    set decapx [clear [expr {$networkx + $networkwidth + 3}] \
+        [lsearch -all -inline -index 2 $decappins up] $dropping $liney]
     set decapy [expr {$networktop - $decaptop}]
+    getcell network child 0 0 parent [um $networkx] 0um
     getcell decap child 0 0 parent [um $decapx] [um $decapy]
 
-    # folder pins: down to the channel, tap inputs and VIN up
+    # place the folders: outputs and bias down to the channel, VIN and taps up
     set vinline [expr {$foldery + $foldertop + 1.5}]
     foreach i {0 1 2 3} {
         set x0 [expr {$i * $pitch}]
@@ -699,35 +705,35 @@ proc core {} {
             set x [expr {$x0 + $x}]
             if {$side eq "down"} {
                 if {$net in {OUTP OUTN}} {set net F$i[string index $net 3]}
-                drop $net $x [expr {$foldery + $folderbottom}] [dict get $liney $net]
+                stub $net $x [expr {$foldery + $folderbottom}] [dict get $liney $net]
                 dict lappend reach $net $x
             } elseif {$net eq "VIN"} {
-                drop VIN $x [expr {$foldery + $foldertop}] $vinline
+                stub VIN $x [expr {$foldery + $foldertop}] $vinline
                 dict lappend reach VIN $x
             } else {
                 set tap T[expr {$i + 4 * [string range $net 1 end]}]
-                port_label $tap m4 [expr {$x - 0.2}] [expr {$foldery + $foldertop - 0.6}] \
+                portlabel $tap m4 [expr {$x - 0.2}] [expr {$foldery + $foldertop - 0.6}] \
                     [expr {$x + 0.2}] [expr {$foldery + $foldertop}]
             }
         }
     }
 
-    # network and decoupling pins: up to the channel, outputs and controls down as ports
+    # connect the network and the decoupling up, label outputs and controls below
     foreach {pins x0 bottom top} [list $networkpins $networkx $networkbottom $networktop \
             $decappins $decapx [expr {$decapy + $decapbottom}] [expr {$decapy + $decaptop}]] {
         foreach pin $pins {
             lassign $pin net x side
             set x [expr {$x0 + $x}]
             if {$side eq "up"} {
-                drop $net $x $top [dict get $liney $net]
+                stub $net $x $top [dict get $liney $net]
                 dict lappend reach $net $x
             } else {
-                port_label $net m4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.6}]
+                portlabel $net m4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.6}]
             }
         }
     }
 
-    # draw each line between its outermost pins, ports labelled at the left end
+    # draw the lines between their outermost stubs, ports labelled at the left end
     dict set liney VIN $vinline
     foreach net [concat $lines VIN] {
         set y [dict get $liney $net]
@@ -736,19 +742,20 @@ proc core {} {
         set x1 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 1.5}]
         rect m3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
         if {$net in $portorder} {
-            port_label $net m3 $x0 [expr {$y - $half}] [expr {$x0 + 1}] [expr {$y + $half}]
+            portlabel $net m3 $x0 [expr {$y - $half}] [expr {$x0 + 1}] [expr {$y + $half}]
         }
     }
 }
 
-# build the core from the cells' port order
+# read the port order of the core's schematic
 set root [file dirname [file dirname [file normalize [info script]]]]
 set netlist [open $root/cells/core.spice]
 set text [string map {"\n+" " "} [read $netlist]]
 close $netlist
-regexp -line {^\.subckt core (.*)$} $text line ports
+if {![regexp -line {^\.subckt core (.*)$} $text line ports]} {error "layout: no .subckt core in cells/core.spice"}
 set portorder [regexp -all -inline {\S+} $ports]
 
+# draw and write the core
 drc off
 core
 load core
@@ -756,5 +763,6 @@ file mkdir $root/build/layout
 gds write $root/build/layout/core.gds
 select top cell
 lassign [box values] x0 y0 x1 y1
-puts [format "layout: core %.1f um x %.1f um in build/layout/core.gds" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
+report core [expr {($x1 - $x0) / 200.0}] 0 [expr {($y1 - $y0) / 200.0}]
+puts "layout: wrote build/layout/core.gds"
 quit -noprompt
