@@ -1,21 +1,23 @@
 # Orrfoldsense core layout
 
-# device sizes from cells/*.spice: type, W, L, nf
+# device sizes from cells/*.spice: type, W, L, nf, m
 set sizes {
-    pair     {nfet_01v8_lvt 80    0.25 2}
-    tail     {nfet_01v8     84    5.6  3}
-    source   {pfet_01v8     367.5 3    49}
-    cascode  {pfet_01v8     24    0.35 8}
-    foldeq   {pfet_01v8     10    0.15 2}
-    diode    {nfet_01v8     14.4  2.1  32}
-    branch   {nfet_01v8     0.45  2.1  1}
-    diodeq   {nfet_01v8_lvt 2     0.15 1}
-    select   {nfet_01v8     2     0.15 1}
-    release  {nfet_01v8     1     0.15 1}
-    invp     {pfet_01v8     1     0.15 1}
-    invn     {nfet_01v8     0.5   0.15 1}
-    nbtcap   {nfet_01v8_lvt 200   5    20}
-    pcascap  {pfet_01v8     120   5    12}
+    pair     {nfet_01v8_lvt 80    0.25 2  1}
+    balance  {nfet_01v8_lvt 40    0.25 1  1}
+    tail     {nfet_01v8     168   5.6  8  1}
+    halftail {nfet_01v8     84    5.6  4  1}
+    source   {pfet_01v8     367.5 4.5  49 1}
+    cascode  {pfet_01v8     24    0.35 8  1}
+    foldeq   {pfet_01v8     10    0.15 2  1}
+    diode    {nfet_01v8     0.45  2.1  1  32}
+    branch   {nfet_01v8     0.45  2.1  1  1}
+    diodeq   {nfet_01v8_lvt 2     0.15 1  1}
+    select   {nfet_01v8     2     0.15 1  1}
+    release  {nfet_01v8     1     0.15 1  1}
+    invp     {pfet_01v8     1     0.15 1  1}
+    invn     {nfet_01v8     0.5   0.15 1  1}
+    nbtcap   {nfet_01v8_lvt 200   5    20 1}
+    pcascap  {pfet_01v8     120   5    12 1}
 }
 
 # branch units of network output 4i+j from F(i) F(i+1) B(i-1) B(i+1) B(i) B(i+2)
@@ -32,8 +34,8 @@ set islandlength 24
 set tapspacing 26
 
 # longest rows in um
-set rowlength(folder) 100
-set rowlength(decap) 140
+set rowlength(folder) 140
+set rowlength(decap) 200
 
 # wire widths
 set supplies {VDD VSS}
@@ -95,13 +97,14 @@ proc unique {items} {
 # finger of a size entry: type, finger width, length
 proc kind {name} {
     global sizes
-    lassign [dict get $sizes $name] type total length count
-    list $type [ongrid [expr {double($total) / $count}]] $length
+    lassign [dict get $sizes $name] type width length nf
+    list $type [ongrid [expr {double($width) / $nf}]] $length
 }
 
 proc fingercount {name} {
     global sizes
-    lindex [dict get $sizes $name] 3
+    lassign [dict get $sizes $name] type width length nf m
+    expr {$nf * $m}
 }
 
 # fingers of one device, the source side first
@@ -119,7 +122,7 @@ proc chain {fingerlist} {
     foreach finger $fingerlist {
         lassign $finger next left gate right
         set last [lindex $strips end]
-        set long [expr {([llength $strips] + 1) * ([lindex $next 2] + 0.29) > $islandlength}]
+        set long [expr {[llength $strips] * ([lindex $next 2] + 0.29) + 0.29 > $islandlength}]
         if {$next eq $kind && !$long && $last eq $left} {
             lappend strips $right
         } elseif {$next eq $kind && !$long && $last eq $right} {
@@ -135,10 +138,12 @@ proc chain {fingerlist} {
     lappend islands [list $kind $strips $gates]
 }
 
-# split a finger list into rows no longer than the limit
+# split a finger list into rows no longer than the limit, counting a break and a tap per island
 proc fold {fingerlist limit} {
-    set length [lindex $fingerlist 0 0 2]
-    set pitch [expr {max($length, 0.185) + 0.29}]
+    global islandlength
+    set pitch [expr {max([lindex $fingerlist 0 0 2], 0.185) + 0.29}]
+    set island [expr {max(1, int(($islandlength - 0.29) / $pitch))}]
+    set pitch [expr {$pitch + (max($pitch, 0.79) + max($pitch, 0.745)) / $island}]
     set rows [expr {int(ceil([llength $fingerlist] * $pitch / $limit))}]
     set size [expr {int(ceil(double([llength $fingerlist]) / $rows))}]
     set result {}
@@ -472,22 +477,22 @@ proc folder {} {
     global rowlength
     load folder
 
-    # interdigitate the tails and the balance tail
-    set drains {S0 S1 S2 S3 S4 S5 S6 S7 SB}
+    # interdigitate the tails and the two half tails of the balance source
     set tails {}
-    for {set pass 0} {$pass < [fingercount tail]} {incr pass} {
+    set drains {S0 S1 S2 S3 S4 S5 S6 S7 SB1 SB2}
+    foreach net $drains {set left($net) [fingercount [expr {[string match SB* $net] ? "halftail" : "tail"}]]}
+    for {set pass 0} {[llength [array names left]] > 0} {incr pass} {
         foreach net [expr {$pass % 2 ? [lreverse $drains] : $drains}] {
-            lappend tails {*}[fingers tail VSS NBT $net 1]
+            if {![info exists left($net)]} {continue}
+            lappend tails {*}[fingers [expr {[string match SB* $net] ? "halftail" : "tail"}] VSS NBT $net 1]
+            if {[incr left($net) -1] == 0} {unset left($net)}
         }
     }
 
-    # Chain the balance pair and the eight pairs on shared diffusion. Each pair is ABBA with its
-    # source in the middle of each half and the device that drains to XP outside.
+    # Chain the balance devices and the eight pairs on shared diffusion. Each pair is ABBA with
+    # its source in the middle of each half and the device that drains to XP outside.
     if {[fingercount pair] % 2} {error "layout: the pairs need an even finger count"}
-    set pairs {}
-    for {set k 0} {$k < [fingercount pair] / 2} {incr k} {
-        lappend pairs [list [kind pair] XP R4 SB] [list [kind pair] SB R4 XP]
-    }
+    set pairs [concat [fingers balance SB2 R7 XP] [fingers balance XP VIN SB1] [fingers balance SB1 R3 XP]]
     for {set m 0} {$m < 8} {incr m} {
         set outer [expr {$m % 2 ? "VIN" : "R$m"}]
         set inner [expr {$m % 2 ? "R$m" : "VIN"}]
@@ -503,11 +508,11 @@ proc folder {} {
 
     # interdigitate the common-mode sources two fingers at a time
     set sources {}
-    set left(XP) [fingercount source]
-    set left(XN) [fingercount source]
-    while {$left(XP) + $left(XN) > 0} {
+    set count(XP) [fingercount source]
+    set count(XN) [fingercount source]
+    while {$count(XP) + $count(XN) > 0} {
         foreach net {XP XN} {
-            for {set k 0} {$k < 2 && $left($net) > 0} {incr k; incr left($net) -1} {
+            for {set k 0} {$k < 2 && $count($net) > 0} {incr k; incr count($net) -1} {
                 lappend sources {*}[fingers source VDD PCM $net 1]
             }
         }

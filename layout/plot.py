@@ -13,10 +13,13 @@ LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech
 if not os.path.isfile(GDS):
     sys.exit(f"plot: {GDS} missing, run make layout first")
 
-# draw every level with the kit's colours
+# draw every level with the kit's colours, without the tap-density marker that Magic adds
 view = lay.LayoutView()
 view.load_layout(GDS, True)
 view.load_layer_props(LAYERS)
+for layer in view.each_layer():
+    if layer.source_layer == 81 and layer.source_datatype == 14:
+        layer.visible = False
 view.max_hier()
 view.zoom_fit()
 box = view.box()
