@@ -6,7 +6,7 @@ set sizes {
     balance  {nfet_01v8_lvt 40    0.25 1  1}
     tail     {nfet_01v8     168   5.6  8  1}
     halftail {nfet_01v8     84    5.6  4  1}
-    source   {pfet_01v8     367.5 4.5  49 1}
+    source   {pfet_01v8     367.5 3    49 1}
     cascode  {pfet_01v8     24    0.35 8  1}
     foldeq   {pfet_01v8     10    0.15 2  1}
     diode    {nfet_01v8     0.45  2.1  1  32}
@@ -34,7 +34,7 @@ set islandlength 24
 set tapspacing 26
 
 # longest rows in um
-set rowlength(folder) 140
+set rowlength(folder) 120
 set rowlength(decap) 200
 
 # wire widths
