@@ -14,7 +14,7 @@ COSIM := rtl/encoder_cosim.sv
 all: build
 
 # Build the encoder for the decks, lint it and draw the core
-build: build/encoder.vvp build/encoder.lint build/layout/core.gds
+build: build/encoder.vvp build/encoder.lint build/layout/core.gds build/layout/core_merged.spice
 
 build/encoder.vvp: $(RTL) $(COSIM)
 	@mkdir -p build
@@ -55,6 +55,11 @@ build/layout/core.gds: layout/core.tcl cells/core.spice
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl < /dev/null
 	@test -f $@
+
+# Extract the core and join its fingers again, so the converter benches run at schematic speed
+build/layout/core_merged.spice: build/layout/core.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
 # Picture of the core for the documents
 layout-plot: doc/core_layout.png
