@@ -32,7 +32,8 @@ xanalog vin vreft vrefb iref clk speed avg_en
 save v(vdd) i(vvdd)
 
 * fast mode, average over cycles 10 to 30
-tran 100p 305n
+* The step limit defaults to tstep, which would force a hundred points a cycle.
+tran 100p 305n 0 0.5n
 meas tran fast_a avg i(vvdd) from=105n to=305n
 let fast_current_ma = -1000 * fast_a
 echo "fast_current_ma = $&fast_current_ma"
@@ -43,7 +44,7 @@ set fast_average = $&fast_a
 alterparam period=40e-9
 alterparam speed=0
 reset
-tran 400p 500n
+tran 400p 500n 0 2n
 meas tran slow_a avg i(vvdd) from=180n to=500n
 let slow_current_ma = -1000 * slow_a
 let current_ratio = slow_a / $fast_average
