@@ -50,7 +50,7 @@ crossed:
 # Draw the core from the kit's device generators
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl cells/core.spice
+build/layout/core.gds: layout/core.tcl cells/core.spice cells/folder.spice cells/network.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl < /dev/null

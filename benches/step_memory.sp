@@ -143,7 +143,8 @@ Cw_eclk eclk 0 20f
 
 .control
 save v(clk) v(vh) i(VO9P) i(VO9N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO6P) i(VO6N)
-tran 100p 472n
+* The step limit defaults to tstep; a twentieth of the period keeps the edges resolved.
+tran 100p 472n 0 0.5n
 
 * write the strobe records for step_memory_post.py
 let d9 = i(VO9P) - i(VO9N)

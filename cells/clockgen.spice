@@ -120,10 +120,10 @@ XTD2P TRK TRKR VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.15 ad=9.28 as=9.28 pd=64
 * core equalize phase
 * FEQ follows the track phase, so the folding nodes and the network diode pairs are shorted
 * while the track-and-hold tracks and released at the sampling edge.
-XFE1N FEQ TRKN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFE1P FEQ TRKN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFE2N FEQB FEQ VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFE2P FEQB FEQ VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFE1N FEQ TRKN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; FEQ drives about 70 fF of equalizer gates and the core wiring
+XFE1P FEQ TRKN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFE2N FEQB FEQ VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; FEQB drives about 0.15 pF of folder equalizer gates
+XFE2P FEQB FEQ VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * encoder clock
 XEC1N ECLKN CLKI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

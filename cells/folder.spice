@@ -55,6 +55,6 @@ XKN OUTN PCAS XN VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd
 * folding node equalizer
 * Shorts the folding nodes while the track-and-hold tracks, so that they start every
 * conversion from the same state and not from the previous sample.
-XEQF XP FEQB XN VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; about 300 ohm, a few mV against 0.3 It of fold current
+XEQF XP FEQB XN VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.86  ; about 100 ohm: at 300 ohm the fold current left a differential at release that the first sample after a step carried
 
 .ends folder

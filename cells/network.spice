@@ -22,10 +22,10 @@ XD3N F3N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305
 * Each folder's diode pair is shorted while the track-and-hold tracks, so the differential
 * develops from zero after the sampling edge and the node time constant sets a gain, not a
 * memory of the previous sample.
-XQ0 F0P FEQ F0N VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; lvt, because the diodes sit near 0.8 V at the slow corners
-XQ1 F1P FEQ F1N VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQ2 F2P FEQ F2N VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQ3 F3P FEQ F3N VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ0 F0P FEQ F0N VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9  ; lvt, because the diodes sit near 0.8 V at the slow corners; about 150 ohm, so the pair starts each conversion within a few mV at any fold current
+XQ1 F1P FEQ F1N VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XQ2 F2P FEQ F2N VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XQ3 F3P FEQ F3N VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * AVG_EN complement
 XIP AVG_ENB AVG_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

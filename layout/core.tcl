@@ -8,10 +8,10 @@ set sizes {
     halftail {nfet_01v8     84    5.6  4  1}
     source   {pfet_01v8     367.5 3    49 1}
     cascode  {pfet_01v8     24    0.35 8  1}
-    foldeq   {pfet_01v8     10    0.15 2  1}
+    foldeq   {pfet_01v8     30    0.15 6  1}
     diode    {nfet_01v8     0.45  2.1  1  32}
     branch   {nfet_01v8     0.45  2.1  1  1}
-    diodeq   {nfet_01v8_lvt 2     0.15 1  1}
+    diodeq   {nfet_01v8_lvt 16    0.15 4  1}
     select   {nfet_01v8     2     0.15 1  1}
     release  {nfet_01v8     1     0.15 1  1}
     invp     {pfet_01v8     1     0.15 1  1}
