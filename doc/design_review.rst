@@ -201,10 +201,13 @@ step limits). The findings and what was done:
      - At slow_hot the first conversion after a step was one code off toward the previous input on 9 of
        25 steps, and the held voltage moved during hold.
      - high
-     - Folding-node and network-diode equalizers released at the sampling edge. ``step_memory`` found
-       that the ladder taps, kicked through the pairs on every full-scale step, still recover during
-       the conversion, so the row is not met yet.
-     - ``step_memory`` at every corner (pending).
+     - Folding-node and network-diode equalizers released at the sampling edge, at about 100 and 150
+       ohm, and the ladder at 1.6 kohm so that the taps that the pairs kick on every full-scale step
+       recover before the strobe. ``step_memory`` reads 1.32 LSB at slow_cold and 1.40 at slow_hot
+       on the extracted core, from 3.24 with the first equalizers; the rest sits in the hold-phase
+       development of the folders and the network (doc/attempts/step_memory.md), and the held
+       voltage still rises by up to 1.6 LSB during hold after a 53-code upward step.
+     - ``step_memory`` at every corner (pending), ``convert`` (first sample after each step).
    * - R5
      - NBT moved 1.4 mV after a step and recovered over more than five cycles.
      - medium

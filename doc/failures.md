@@ -131,3 +131,18 @@ Fix: tails at W/L 30 (W=168 L=5.6) from an NBT diode at half the current density
 
 Cause: pfet_01v8 needs well over 1 V of Vsg at the 4.9 It of a common-mode source, and at L = 4.5 um the sources ran out of gate drive at 1.62 V and -20 C: at sf the network outputs carried no current, and at ss the output common mode fell to 7.2 uA. The crossed-corner run of core_dc found it.
 Fix: the sources stay at L = 3 um.
+
+## Extracted core too slow for the converter benches
+
+Cause: Magic extracts every finger of a multi-finger device as a device of its own, so the extracted core held several thousand devices, and core_dc on it ran out of its time limit while the converter transients ran about six times slower than on the schematic.
+Fix: layout/merge_fingers.py joins the fingers of each device again (the total width with its finger count; the network units as m copies of the one unit) and drops dummies whose drain, source and gate are one net, keeping every extracted capacitance; `make build` makes build/layout/core_merged.spice, which every converter bench runs.
+
+## Equalizers too weak for the fold current
+
+Cause: the diode-pair equalizer (lvt W=2, about 1.2 kohm with its source near 0.85 V at slow_cold) and the folding-node equalizer (about 300 ohm) carried the full fold current while tracking and left up to 56 mV across a diode pair at the sampling edge. That residue followed the currents of the previous input, and on the extracted core, with about 0.3 pF of wiring on each diode node, the first sample after a full-scale step read up to 3 codes toward the previous input at slow_cold (convert), the latency marker was read only 2.1 cycles after its edge, and step_memory read 3.24 LSB.
+Fix: equalizers of about 150 ohm (lvt W=16) and 100 ohm (pfet W=30), with drivers two and four times as wide; step_memory at slow_cold fell to 2.53 LSB, and with the ladder below to 1.32.
+
+## Ladder taps kicked by the pairs
+
+Cause: the source nodes of the pairs below the held input follow it, and a full-scale step pushes the channel charge of the pairs on each tap into the ladder: the taps moved by up to 40 mV at slow_cold and the 3.2 kohm ladder gave it back with about 2 ns, so they were still up to 2.5 mV off at the strobe of the first sample.
+Fix: the ladder at 1.6 kohm (52 units a segment), for 0.3 mW more in the references.
