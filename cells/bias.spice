@@ -31,8 +31,10 @@ XN4 PCAS NBT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=2 ad=5.8 as=11.6 pd=40.
 XP5 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; long, so that the folding nodes sit about 0.6 V below VDD
 
 * fine comparator ICC gate
-* A 20/49 replica of a folder side (source, cascode, tails and a network diode) gives the
-* network output common mode, and 6.75 uA from NBT is added to it. The diode has the geometry of
+* A 20/49 replica of a folder side as it was before the cascode floor (source, cascode, tails and
+* a network diode) gives the network output common mode, and 6.75 uA from NBT is added to it. The
+* floor adds 0.5 It to both the source and the sink of a folder side, so the diode current that
+* the replica copies is unchanged. The diode has the geometry of
 * the comparator ICC devices, so ICC follows the core output common mode over the corners.
 XP7 YIC PCM VDD VDD sky130_fd_pr__pfet_01v8 W=150 L=3 nf=20 ad=21.75 as=23.925 pd=155.8 ps=171.38  ; 180 uA, 450 um2, so the replica keeps about 0.7 uA of sigma on ICC
 XP8 ZIC PCAS YIC VDD sky130_fd_pr__pfet_01v8 W=120 L=0.35 nf=40 ad=17.4 as=18.27 pd=131.6 ps=138.18

@@ -45,12 +45,21 @@ XBCC XP R7 SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.25 ad=11.6 as=11.6 pd=80
 XBT2 SB2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
 
 * common-mode sources
-XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5  ; 4.9 It, 1100 um2, because their mismatch reaches F at 4.9 times It; longer ones leave no Vsg at 1.62 V and -20 C
-XCN XN PCM VDD VDD sky130_fd_pr__pfet_01v8 W=367.5 L=3 nf=49 ad=54.375 as=54.375 pd=389.5 ps=389.5
+* The sources give 0.5 It a side more than the network takes, and the floor sinks below take it
+* back at the cascode outputs. A full-scale upward step draws the charge of the pair source nodes
+* out of the folding nodes through the pairs and cuts the cascodes off, and only the surplus of
+* the sources recharges them: with 0.4 It the folding nodes were still about 100 mV low at the
+* sampling edge and rose during hold, pulling the held voltage up through the pair overlap.
+XCP XP PCM VDD VDD sky130_fd_pr__pfet_01v8 W=405 L=3 nf=54 ad=58.725 as=60.9 pd=420.66 ps=436.24  ; 5.4 It, 1215 um2, because their mismatch reaches F at 5.4 times It; longer ones leave no Vsg at 1.62 V and -20 C
+XCN XN PCM VDD VDD sky130_fd_pr__pfet_01v8 W=405 L=3 nf=54 ad=58.725 as=60.9 pd=420.66 ps=436.24
 
 * output cascodes
-XKP OUTP PCAS XP VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  ; 1.5 uA/um at 0.4 It, near the weak-inversion gm without loading the folding node
-XKN OUTN PCAS XN VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XKP OUTP PCAS XP VDD sky130_fd_pr__pfet_01v8 W=54 L=0.35 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8  ; 1.5 uA/um at 0.9 It, near the weak-inversion gm without loading the folding node
+XKN OUTN PCAS XN VDD sky130_fd_pr__pfet_01v8 W=54 L=0.35 nf=18 ad=7.83 as=8.7 pd=59.22 ps=65.8
+
+* cascode current floor
+XFLP OUTP NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74  ; a half tail, 0.5 It, so the diode below keeps 0.4 It
+XFLN OUTN NBT VSS VSS sky130_fd_pr__nfet_01v8 W=84 L=5.6 nf=4 ad=12.18 as=18.27 pd=85.16 ps=127.74
 
 * folding node equalizer
 * Shorts the folding nodes while the track-and-hold tracks, so that they start every

@@ -6,8 +6,8 @@ set sizes {
     balance  {nfet_01v8_lvt 40    0.25 1  1}
     tail     {nfet_01v8     168   5.6  8  1}
     halftail {nfet_01v8     84    5.6  4  1}
-    source   {pfet_01v8     367.5 3    49 1}
-    cascode  {pfet_01v8     24    0.35 8  1}
+    source   {pfet_01v8     405   3    54 1}
+    cascode  {pfet_01v8     54    0.35 18 1}
     foldeq   {pfet_01v8     30    0.15 6  1}
     diode    {nfet_01v8     0.45  2.1  1  32}
     branch   {nfet_01v8     0.45  2.1  1  1}
@@ -477,14 +477,15 @@ proc folder {} {
     global rowlength
     load folder
 
-    # interdigitate the tails and the two half tails of the balance source
+    # interdigitate the tails, the two half tails of the balance source and the two cascode
+    # floors, which are half tails too
     set tails {}
-    set drains {S0 S1 S2 S3 S4 S5 S6 S7 SB1 SB2}
-    foreach net $drains {set left($net) [fingercount [expr {[string match SB* $net] ? "halftail" : "tail"}]]}
+    set drains {S0 S1 S2 S3 S4 S5 S6 S7 SB1 SB2 OUTP OUTN}
+    foreach net $drains {set left($net) [fingercount [expr {[regexp {^(SB|OUT)} $net] ? "halftail" : "tail"}]]}
     for {set pass 0} {[llength [array names left]] > 0} {incr pass} {
         foreach net [expr {$pass % 2 ? [lreverse $drains] : $drains}] {
             if {![info exists left($net)]} {continue}
-            lappend tails {*}[fingers [expr {[string match SB* $net] ? "halftail" : "tail"}] VSS NBT $net 1]
+            lappend tails {*}[fingers [expr {[regexp {^(SB|OUT)} $net] ? "halftail" : "tail"}] VSS NBT $net 1]
             if {[incr left($net) -1] == 0} {unset left($net)}
         }
     }
