@@ -203,10 +203,12 @@ step limits). The findings and what was done:
      - high
      - Folding-node and network-diode equalizers released at the sampling edge, at about 100 and 150
        ohm, and the ladder at 1.6 kohm so that the taps that the pairs kick on every full-scale step
-       recover before the strobe. ``step_memory`` reads 1.32 LSB at slow_cold and 1.40 at slow_hot
-       on the extracted core, from 3.24 with the first equalizers; the rest sits in the hold-phase
-       development of the folders and the network (doc/attempts/step_memory.md), and the held
-       voltage still rises by up to 1.6 LSB during hold after a 53-code upward step.
+       recover before the strobe; a cascode floor (sources at 5.4 It, 0.5 It sinks at the cascode
+       outputs) recharges the folding nodes that an upward step drains, so the held voltage no
+       longer rises during hold (held error 0.39 LSB at most, from 1.65). ``step_memory`` reads 1.37
+       LSB at slow_cold and 1.50 at slow_hot on the extracted core, from 3.24 and 3.48 with the
+       first equalizers; the rest sits in the hold-phase development of the folders and the network
+       (doc/attempts/step_memory.md).
      - ``step_memory`` at every corner (pending), ``convert`` (first sample after each step).
    * - R5
      - NBT moved 1.4 mV after a step and recovered over more than five cycles.

@@ -1,6 +1,6 @@
 # Crossing error budget
 
-The crossing error at the network output is split by mismatch group with `make budget`. The script copies the cells under build/budget, keeps the threshold mismatch of one group and sets the kit's `mult` to 1e12 on every other device, which removes that device's mismatch draw and changes nothing else in its model. It then runs `core_dc` through `signoff sim` on the copy, on seeds 1 to 4 at typical and slow_hot, and on seeds 1 to 20 for the pairs at typical. The groups are the folder pairs, the tails with the balance sources, the common-mode sources with the cascodes and the folding-node equalizer, the network (diodes, branches and switches), the ladder and the bias block. The table that it writes, with the command, is in [budget_table.md](budget_table.md); it was made on the schematic cells.
+The crossing error at the network output is split by mismatch group with `make budget`. The script copies the cells under build/budget, keeps the threshold mismatch of one group and sets the kit's `mult` to 1e12 on every other device, which removes that device's mismatch draw and changes nothing else in its model. It then runs `core_dc` through `signoff sim` on the copy, on seeds 1 to 4 at typical and slow_hot, and on seeds 1 to 20 for the pairs at typical. The groups are the folder pairs, the tails with the balance sources, the common-mode sources with the cascodes and the folding-node equalizer, the network (diodes, branches and switches), the ladder and the bias block. The table that it writes, with the command, is in [budget_table.md](budget_table.md); it was made on the schematic cells with the ladder at 3.2 kohm; the ladder is now 1.6 kohm (doc/failures.md, "Ladder taps kicked by the pairs"), which lowers its small share further, and the equalizers are wider but off during the sweep.
 
 Sigma is the rms over the 64 crossings and the seeds of each crossing's error less its error with no mismatch, so the systematic part is left out of it and given on its own below the table.
 

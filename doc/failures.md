@@ -146,3 +146,8 @@ Fix: equalizers of about 150 ohm (lvt W=16) and 100 ohm (pfet W=30), with driver
 
 Cause: the source nodes of the pairs below the held input follow it, and a full-scale step pushes the channel charge of the pairs on each tap into the ladder: the taps moved by up to 40 mV at slow_cold and the 3.2 kohm ladder gave it back with about 2 ns, so they were still up to 2.5 mV off at the strobe of the first sample.
 Fix: the ladder at 1.6 kohm (52 units a segment), for 0.3 mW more in the references.
+
+## Held voltage rose during hold after a large upward step
+
+Cause: on a full-scale upward step the pair source nodes rise with the held input and draw their charge out of the folding nodes through the pairs, about 0.2 pC a side, which pulled the folding nodes about 240 mV down and cut the cascodes off. Only the 0.4 It surplus of the common-mode sources recharged them, so they were still rising through the hold phase and lifted the held voltage through the overlap of the 32 pair devices on it: at slow_cold the first sample after the step from code 6 to 58 read 60 (convert, extracted core), and step_memory read a held error of 1.65 LSB.
+Fix: the common-mode sources give 5.4 It and a floor sink of 0.5 It (a half tail on NBT) at each cascode output takes the extra back, so the surplus that recharges the folding nodes is 0.9 It while the network diodes keep 0.4 It; the held error fell below 0.4 LSB and convert at slow_cold reads within one code. It costs about 0.65 mW.

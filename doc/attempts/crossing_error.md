@@ -11,6 +11,8 @@ Rows: crossing_error (worst untrimmed crossing at most 0.75 LSB on each of seeds
 
 Attempt 1 is the circuit as built. Attempts 2 and 3 were not kept.
 
+On the extracted core (`signoff sim signoff/orrfoldsense.toml core_dc --corner typical -j 4`, seeds 1 to 20), attempt 1 with the stronger equalizers and the 1.6 kohm ladder read 0.49 to 1.05 LSB, 8 seeds over 0.75, correction factor 1.210 and mean rms 0.317 LSB. The cascode floor that the step response then needed (doc/failures.md, "Held voltage rose during hold after a large upward step") adds two sinks and five source fingers on each folder side, and the same seeds read 0.55 to 1.13 LSB, 12 seeds over 0.75, correction factor 1.223 and mean rms 0.331 LSB; the core with no mismatch reads the same as before (0.102 LSB at typical). The new devices also move every later device's draw for a given seed, so part of that difference is a different sample of the same spread.
+
 Attempt 2: With 25 um2 pairs the hold node carries about 5.8 pF, and th_settle at slow_cold read 0.4998 ns with a switch 1.4 times as wide and 0.48 ns with one twice as wide (schematic, `signoff sim ... th_settle --corner slow_cold`), against 0.5 ns before any layout wiring; the wider switch also raised the hold step to +6.5 mV at 1.3 V at slow_hot and the converter read code 59 for 58 there. The extracted core adds 374 fF of wiring on VIN, which the 20 um2 pairs leave room for and the 25 um2 pairs do not.
 
 Attempt 3: the longer common-mode sources need more gate drive than the 1.62 V supply leaves at -20 C. At sf, 1.62 V and -20 C the network outputs carried no current (core_dc with no mismatch at that crossed corner found no crossing 41), and at slow_cold the output common mode fell from 16.9 to 7.2 uA (operating point of ladder, bias and core with the outputs held at 1.0 V).

@@ -6,12 +6,12 @@ Unless a line says otherwise, each figure below is from `signoff sim signoff/orr
 
 | Attempt | Change | slow_cold | slow_hot |
 |---|---|---|---|
-| first build of the row | folding-node equalizer about 300 ohm, diode-pair equalizer W=2 lvt, ladder 3.2 kohm | 3.24 LSB | SH0 |
+| first build of the row | folding-node equalizer about 300 ohm, diode-pair equalizer W=2 lvt, ladder 3.2 kohm | 3.24 LSB | 3.48 LSB |
 | 1 | equalizers about 100 ohm (folding nodes, pfet W=30) and 150 ohm (diode pairs, lvt W=16), their drivers two and four times as wide | 2.53 LSB | |
-| 2 | as 1, with the ladder at 1.6 kohm (52 units a segment) | SC2 | SH2 |
-| 3 | as 2, with the diode-pair common mode clamped to its settled level (0.787 V) by ideal switches while tracking | 1.40 LSB | |
+| 2 | as 1, with the ladder at 1.6 kohm (52 units a segment) | 1.32 LSB | 1.40 LSB |
+| 3 | as 2, with a cascode floor: common-mode sources at 5.4 It and a 0.5 It sink at each cascode output, so that the folding nodes that an upward step drains recharge with 0.9 It | 1.37 LSB | 1.50 LSB |
 
-Attempts 1 and 2 are the circuit as built. Attempt 3 was a test of the cause and was not built.
+Attempts 1 to 3 are the circuit as built. Attempt 3 removed the rise of the held voltage during hold (held error at most 0.39 LSB against 1.65) and with it the two-code error of convert at slow_cold, but not the memory of the network output. A fourth trial, the diode-pair common mode clamped to its settled level (0.787 V) by ideal switches while tracking on top of attempt 2, read 1.40 LSB at slow_cold and was not built.
 
 ## Where the memory sits
 
@@ -25,6 +25,7 @@ Each line is attempt 2 with one part made ideal in the copy of the deck, at slow
 | as above, and the comparator inputs held at 1.2 V | 1.09 |
 | as above, and both equalizers ideal switches of 5 ohm | 0.68 |
 | as above, and the diode-pair common mode clamped to 0.787 V while tracking | 0.74 |
+| only the folding nodes, clamped to 1.21 V by ideal switches while tracking (real track-and-hold, ladder and comparators) | 1.53 (held error 0.33) |
 
 So the track-and-hold and the ladder, once at 1.6 kohm, add little; the equalizers and the comparator input nodes add about 0.4 LSB each; and about 0.7 LSB stays in the folders and the network with every differential node reset to zero at the sampling edge. That part is the hold-phase development itself: the folding nodes and the diode pairs are released 4 ns before the strobe and develop with about 3 ns at slow_cold on the extracted core (0.62 pF of gates and about 0.3 pF of wiring on a diode node at 0.4 It), while the pair source nodes, the folding-node common mode and the cascodes that a full-scale step moved are still returning. A first sample after a step therefore develops a few per cent differently from a settled one, and at about 1 uA/LSB of output slope that is most of an LSB.
 
