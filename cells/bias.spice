@@ -14,10 +14,11 @@ XP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=2 nf=4 ad=5.8 as=8.7 pd=41.16 p
 
 * tail gate
 * The diode carries 120 uA, because the folder tails kick NBT through their drain overlap on
-* every input step and the diode gm sets how fast the kick decays. It runs at 0.75 uA/um, so
-* that the tails at W/L 30 carry 90 uA with little Vdsat.
+* every input step and the diode gm sets how fast the kick decays. It runs at 0.7 uA/um, so
+* that the tails at W/L 30 carry It = 84 uA with little Vdsat: with the cascode floor, 90 uA
+* drew 12.4 mW at typical against the 12 mW of the specification.
 XP1 NBT PB VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
-XN1 NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=4 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XN1 NBT NBT VSS VSS sky130_fd_pr__nfet_01v8 W=171.4 L=4 nf=8 ad=24.853 as=31.066 pd=173.72 ps=217.15
 
 * common-mode source replica
 * A tail copy sinks 45 uA from a 5/49 copy of the folder common-mode source, cascoded like the

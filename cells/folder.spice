@@ -23,7 +23,7 @@ XA7 XP VIN S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 p
 XB7 XN R7 S7 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 
 * tails
-XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9  ; 90 uA at W/L 30, so that Vdsat stays near 0.12 V and the tails keep their current at the bottom of the span; 940 um2
+XT0 S0 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9  ; It = 84 uA at W/L 30, so that Vdsat stays near 0.12 V and the tails keep their current at the bottom of the span; 940 um2
 XT1 S1 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
 XT2 S2 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
 XT3 S3 NBT VSS VSS sky130_fd_pr__nfet_01v8 W=168 L=5.6 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9

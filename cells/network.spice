@@ -8,7 +8,8 @@
 * bins a multi-finger device by its total width); mult=m gives each branch the threshold sigma of
 * its whole gate area. The unit runs at gm/Id of about 9, where a 0.95 um2 gate
 * gives about 0.6 % current sigma on an output side; the 112 units on each diode node then
-* settle with about 2 ns at It = 90 uA, which the diode equalizers turn into a gain.
+* settle with about 2 ns at It = 90 uA (a little slower at the 84 uA built), which the diode
+* equalizers turn into a gain.
 XD0P F0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  ; 32 units, so an output side of 20 units carries 5/8 of the folder current
 XD0N F0N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XD1P F1P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=32 m=32 ad=0.1305 as=0.1305 pd=1.48 ps=1.48

@@ -237,8 +237,9 @@ step limits). The findings and what was done:
      - At slow_hot the slope at the network output is 0.99 uA/LSB against 1.75 at typical, so current
        errors weigh 1.8 times more there.
      - high
-     - It at 90 uA gives 1.34 uA/LSB at slow_hot and 2.39 at typical (``core_dc.slope_min_ua_per_lsb``);
-       the budget is run at slow_hot as well.
+     - It at 90 uA gave 1.34 uA/LSB at slow_hot and 2.39 at typical (``core_dc.slope_min_ua_per_lsb``);
+       the budget is run at slow_hot as well. It is now 84 uA, which the 12 mW row leaves with the
+       cascode floor and the 1.6 kohm ladder.
      - ``make budget`` at slow_hot; ``model_sndr`` once the model exists.
 
 Review of the revised plan

@@ -17,4 +17,4 @@ The product of the squared error and the time constant goes as (gm/Id)/It. Halvi
 
 ## Power
 
-Fast-mode power at typical is given in the README's results, from `ramp_fast.power_mw` in the CI run. Raising It from 60 uA to 90 uA added about 2.9 mW to the first build's 8.0 mW.
+Fast-mode power at typical is given in the README's results, from `ramp_fast.power_mw` in the CI run. Raising It from 60 uA to 90 uA added about 2.9 mW to the first build's 8.0 mW. The budget runs above are at It = 90 uA. The cascode floor that the step response later needed added about 0.65 mW and the 1.6 kohm ladder 0.3 mW, and at 90 uA ramp_fast read 12.37 mW at typical (signoff sim, extracted core), so It is now 84 uA.
