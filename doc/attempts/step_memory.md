@@ -10,7 +10,7 @@ Unless a line says otherwise, each figure below is from `signoff sim signoff/orr
 | 1 | equalizers about 100 ohm (folding nodes, pfet W=30) and 150 ohm (diode pairs, lvt W=16), their drivers two and four times as wide | 2.53 LSB | |
 | 2 | as 1, with the ladder at 1.6 kohm (52 units a segment) | 1.32 LSB | 1.40 LSB |
 | 3 | as 2, with a cascode floor: common-mode sources at 5.4 It and a 0.5 It sink at each cascode output, so that the folding nodes that an upward step drains recharge with 0.9 It | 1.37 LSB | 1.50 LSB |
-| 3, as built | as 3, with It at 84 uA so that fast-mode power stays inside 12 mW | see the README | 1.51 LSB |
+| 3, as built | as 3, with It at 84 uA so that fast-mode power stays inside 12 mW | 1.40 LSB | 1.51 LSB |
 
 Attempts 1 to 3 are the circuit as built. Attempt 3 removed the rise of the held voltage during hold (held error at most 0.39 LSB against 1.65) and with it the two-code error of convert at slow_cold, but not the memory of the network output. A fourth trial, the diode-pair common mode clamped to its settled level (0.787 V) by ideal switches while tracking on top of attempt 2, read 1.40 LSB at slow_cold and was not built.
 
