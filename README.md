@@ -110,7 +110,7 @@ Each run prints its own CPU seconds (`cpu_s`, read from /proc by `benches/cpu_ti
 | core_dc (signoff/core.toml) | 4 | 7.7 | 2.1 |
 | all benches above | | 259 | |
 
-The whole `.ci/run` on a clean clone of 708dcf2 took 2578 s (43 minutes) on 8 cores and exited 0: build and `make test` about 1 minute, `signoff run signoff/core.toml` 201 s (SIGNOFF OPEN, core_nominal pending), `signoff run signoff/orrfoldsense.toml` 2309 s (SIGNOFF OPEN, 10 of 22 rows met and every other one in `signoff/pending`). The planted faults rerun th_settle at four corners and LVS, which the table does not count. Later commits change only this text and the reasons in `signoff/pending`.
+The whole `.ci/run` on a clean clone of 708dcf2 took 2578 s (43 minutes) on 8 cores and exited 0: build and `make test` about 1 minute, `signoff run signoff/core.toml` 201 s (SIGNOFF OPEN, core_nominal pending), `signoff run signoff/orrfoldsense.toml` 2309 s (SIGNOFF OPEN, 10 of 22 rows met and every other one in `signoff/pending`). The planted faults rerun th_settle at four corners and LVS, which the table does not count. Later commits change only this file, `doc/` and the reasons in `signoff/pending`.
 
 ## Layout of the core
 
