@@ -114,7 +114,7 @@ The whole `.ci/run` on a clean clone of 708dcf2 took 2578 s (43 minutes) on 8 co
 
 ## Layout of the core
 
-`layout/core.tcl` draws the core (the four folders, the network and the decoupling arrays on NBT and PCAS) in Magic from the kit's device generators and draws every wire itself. Each input pair is ABBA on shared diffusion with its source node in the middle of each half; the tails, the balance half tails and the common-mode sources are interdigitated; each network mirror is an array around its diode, with every branch's units dealt into four quarters mirrored about the diode halves and dummies at the array ends. `make layout` writes build/layout/core.gds (never committed) and `make layout-plot` the picture below; `make build` also extracts the core through `signoff extract signoff/core.toml core` (capacitance only) and joins the fingers that Magic extracts one by one again (`layout/merge_fingers.py`) into build/layout/core_merged.spice, which every bench of signoff/orrfoldsense.toml runs in place of the core's schematic. signoff/core.toml signs the core off alone: DRC, LVS, extraction and the row core_nominal. The core measures about 0.30 mm2 (LVS figure core.area_um2).
+`layout/core.tcl` draws the core (the four folders, the network and the decoupling arrays on NBT and PCAS) in Magic from the kit's device generators and draws every wire itself. Each input pair is ABBA on shared diffusion with its source node in the middle of each half; the tails, the balance half tails and the common-mode sources are interdigitated; each network mirror is an array around its diode, with every branch's units dealt into four quarters mirrored about the diode halves and dummies at the array ends. `make layout` writes build/layout/core.gds (never committed) and `make layout-plot` the picture below; `make build` also extracts the core through `signoff extract signoff/core.toml core` (capacitance only) and joins the fingers that Magic extracts one by one again (`layout/merge_fingers.py`) into build/layout/core_merged.spice, which every bench of signoff/orrfoldsense.toml runs in place of the core's schematic. signoff/core.toml signs the core off alone: DRC, LVS, extraction and the row core_nominal. The drawn core measures about 0.30 mm2 (figure core.area_um2 of the CI run of `signoff run signoff/core.toml`, from the layout).
 
 ![Core layout](doc/core_layout.png)
 

@@ -151,3 +151,8 @@ Fix: the ladder at 1.6 kohm (52 units a segment), for 0.3 mW more in the referen
 
 Cause: on a full-scale upward step the pair source nodes rise with the held input and draw their charge out of the folding nodes through the pairs, about 0.2 pC a side, which pulled the folding nodes about 240 mV down and cut the cascodes off. Only the 0.4 It surplus of the common-mode sources recharged them, so they were still rising through the hold phase and lifted the held voltage through the overlap of the 32 pair devices on it: at slow_cold the first sample after the step from code 6 to 58 read 60 (convert, extracted core), and step_memory read a held error of 1.65 LSB.
 Fix: the common-mode sources give 5.4 It and a floor sink of 0.5 It (a half tail on NBT) at each cascode output takes the extra back, so the surplus that recharges the folding nodes is 0.9 It while the network diodes keep 0.4 It; the held error fell below 0.4 LSB and convert at slow_cold read within one code. It costs about 0.65 mW, and It went from 90 to 84 uA so that fast-mode power stays inside 12 mW at typical; there the first sample after one step reads 2 codes off again (doc/attempts/function_corners.md).
+
+## Comparators undecided after a downward step at ss, 1.98 V, -20 C
+
+Cause: found by the crossed-corner run of convert (schematic core, doc/crossed_corners.md). After a full-scale downward step the pair source nodes fall at It over their capacitance, the folding nodes pass the sources' surplus through the cascodes, and the network diodes' common mode is still high at the strobe; the network outputs then sink more than the comparators' ICC sources give, the comparator inputs sit near 0.45 V in place of 0.68 V, the boost latch does not decide, and the first sample keeps the previous state (codes 6, 10 and 14 read 0, 0 and 19).
+Fix: none yet; listed in signoff/pending as crossed_slow_cold_high.
