@@ -8,13 +8,14 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RTL := rtl/encoder.sv
 COSIM := rtl/encoder_cosim.sv
+MODEL := model/orrfoldsense_model.sv model/model_tb.sv
 
-.PHONY: all build test demo signoff budget crossed layout layout-plot clean
+.PHONY: all build test demo signoff budget crossed layout layout-plot plots clean
 
 all: build
 
-# Build the encoder for the decks, lint it and draw the core
-build: build/encoder.vvp build/encoder.lint build/layout/core.gds build/layout/core_merged.spice
+# Build the encoder for the decks, lint it and the model, and draw the core
+build: build/encoder.vvp build/encoder.lint build/model/model_tb.vvp build/model/model.lint build/layout/core.gds build/layout/core_merged.spice
 
 build/encoder.vvp: $(RTL) $(COSIM)
 	@mkdir -p build
@@ -23,6 +24,16 @@ build/encoder.vvp: $(RTL) $(COSIM)
 build/encoder.lint: $(RTL)
 	@mkdir -p build
 	verilator --lint-only -Wall $(RTL)
+	@touch $@
+
+# Real-number model under Icarus Verilog, and its Verilator lint
+build/model/model_tb.vvp: $(MODEL) $(RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -s model_tb -o $@ $(MODEL) $(RTL)
+
+build/model/model.lint: $(MODEL) $(RTL)
+	@mkdir -p build/model
+	verilator --lint-only --timing --no-sched-zero-delay --top-module model_tb $(MODEL) $(RTL)
 	@touch $@
 
 build/encoder_tb.vvp: $(RTL) tests/encoder_tb.sv
@@ -66,6 +77,10 @@ layout-plot: doc/core_layout.png
 
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
+
+# Datasheet curves from the model and the transistor ramp (minutes, not part of CI)
+plots:
+	$(PYTHON) scripts/plots.py
 
 # Run the whole sign-off on every configuration
 signoff: build

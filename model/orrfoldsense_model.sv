@@ -146,7 +146,7 @@ module orrfoldsense_model #(
                 $fatal(1, "orrfoldsense_model: no value after %s in %s", key, file_name);
         end
         $fclose(file);
-        if (seen != 8'hff || crossing_count < 64 || track_count == 0 || step_count == 0)
+        if (seen != 255 || crossing_count < 64 || track_count == 0 || step_count == 0)
             $fatal(1, "orrfoldsense_model: %s is incomplete", file_name);
         for (int k = 1; k < track_count; k++)
             if (track_volts[k] <= track_volts[k - 1])
