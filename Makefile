@@ -10,7 +10,7 @@ RTL := rtl/encoder.sv
 COSIM := rtl/encoder_cosim.sv
 MODEL := model/orrfoldsense_model.sv model/model_tb.sv
 
-.PHONY: all build test demo signoff budget crossed layout layout-plot plots clean
+.PHONY: all build test demo signoff budget crossed layout layout-plot plots encoder-flow clean
 
 all: build
 
@@ -81,6 +81,10 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py
 # Datasheet curves from the model and the transistor ramp (minutes, not part of CI)
 plots:
 	$(PYTHON) scripts/plots.py
+
+# Place and route the encoder with the kit's flow and print its slack and violations
+encoder-flow:
+	bash scripts/encoder_flow.sh
 
 # Run the whole sign-off on every configuration
 signoff: build
