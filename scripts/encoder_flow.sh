@@ -3,6 +3,8 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 work=$root/build/encoder_flow
 design=$root/flow/encoder/config.mk
 flow_make=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$design" WORK_HOME="$work" NUM_CORES=2)
@@ -10,7 +12,8 @@ stage=sky130hd/encoder/base
 
 fail() {
     echo "encoder_flow: $1" >&2
-    tail -n 40 "$work/flow.log" >&2 || true
+    # Prefix the log's lines, so that none reads as a figure
+    tail -n 40 "$work/flow.log" | sed 's/^/flow.log: /' >&2 || true
     exit 1
 }
 
