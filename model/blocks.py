@@ -185,6 +185,39 @@ def core_figures(path):
             "icm_coarse": common_coarse, "vcmp": float(np.mean(columns["v(c0p)"])), "signals": signals}
 
 
+def output_wiring(netlist):
+    """Capacitance (F) that the netlist's core puts on each of its outputs O0P to O15N, from its
+    capacitors; a schematic core has none and reads zero."""
+    if not os.path.isfile(netlist):
+        raise BlockRunError(f"missing {netlist}")
+    names = [f"o{n}{side}" for n in range(16) for side in "pn"]
+    wiring = {name: 0.0 for name in names}
+    inside = found = False
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                inside = len(words) > 1 and words[1].lower() == "core"
+                found = found or inside
+                continue
+            if words[0].lower() == ".ends":
+                inside = False
+                continue
+            if inside and words[0][0] in "cC" and len(words) >= 4:
+                try:
+                    value = float(words[3])
+                except ValueError:
+                    raise BlockRunError(f"{netlist}: unparsed capacitor '{line.strip()}'")
+                for node in (words[1].lower(), words[2].lower()):
+                    if node in wiring:
+                        wiring[node] += value
+    if not found:
+        raise BlockRunError(f"{netlist} holds no core subcircuit")
+    return wiring
+
+
 def edge_times(time, values, level, rising=True):
     if rising:
         indices = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
@@ -265,35 +298,55 @@ def nearest_crossing(crossings, volts):
     return min(crossings, key=lambda item: abs(item[1] - volts))
 
 
-def step_figures(path, setup_path, vdd, core):
-    """Hold step against input, the memory of the previous sample, the developed fraction of the
-    network differential at the strobe, and the track-and-hold switching instants."""
-    if not os.path.isfile(setup_path):
-        raise BlockRunError(f"missing {setup_path}")
+def read_schedule(path):
+    """Levels of a clocked run: (first edge, edges, level in LSB) a line."""
+    if not os.path.isfile(path):
+        raise BlockRunError(f"missing {path}")
     levels = []
-    with open(setup_path) as handle:
+    with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
-            if not fields:
+            if not fields or (fields[0] == "period" and len(fields) == 2):
                 continue
             try:
-                if fields[0] == "period" and len(fields) == 2:
-                    continue
                 if fields[0] != "level" or len(fields) != 4:
                     raise ValueError
                 levels.append((int(fields[1]), int(fields[2]), float(fields[3])))
             except ValueError:
-                raise BlockRunError(f"{setup_path}:{number}: unparsed line")
+                raise BlockRunError(f"{path}:{number}: unparsed line")
     if len(levels) < 3:
-        raise BlockRunError(f"{setup_path}: fewer than three levels")
-    currents = [f"i(vo{n}{side})" for n in range(16) for side in "pn"]
-    columns = read_table(path, ["time", "v(clk)", "v(trk)", "v(vh)", "v(vin)"] + currents)
+        raise BlockRunError(f"{path}: fewer than three levels")
+    return levels
+
+
+def strobe_crossings(points, what):
+    """Zero crossings of a differential current sampled at the strobes of a rising sweep, from
+    (held V, current A) points: places (V) and slopes (A/V) by linear interpolation."""
+    found = []
+    for (held_a, current_a), (held_b, current_b) in zip(points, points[1:]):
+        if held_b <= held_a:
+            raise BlockRunError(f"{what}: the held voltage does not rise along the sweep")
+        if current_a == 0.0 or current_a * current_b < 0:
+            place = held_a + current_a / (current_a - current_b) * (held_b - held_a)
+            found.append((place, (current_b - current_a) / (held_b - held_a)))
+    return found
+
+
+def sweep_figures(path, setup_path, vdd, core):
+    """Crossings and slopes of every output at the strobe, the hold step against input, the memory
+    of the previous sample, the share of the DC slope present at the strobe, and the
+    track-and-hold switching instants, from the clocked sweep and its steps."""
+    levels = read_schedule(setup_path)
+    fine = [(f"i(vo{n}p)", f"i(vo{n}n)") for n in range(16)]
+    coarse = [(f"i(vq{c}p)", f"i(vq{c}n)") for c in range(3)]
+    names = [name for pair in fine + coarse for name in pair]
+    columns = read_table(path, ["time", "v(clk)", "v(trk)", "v(vh)"] + names)
     time = columns["time"]
     rises = edge_times(time, columns["v(clk)"], 0.5 * vdd)
     falls = edge_times(time, columns["v(clk)"], 0.5 * vdd, rising=False)
     last_edge = levels[-1][0] + levels[-1][1] - 1
     if len(rises) <= last_edge:
-        raise BlockRunError(f"{len(rises)} sampling edges in the step record, expected {last_edge + 1}")
+        raise BlockRunError(f"{len(rises)} sampling edges in the sweep record, expected {last_edge + 1}")
 
     def strobe(edge):
         later = [instant for instant in falls if instant > rises[edge]]
@@ -301,8 +354,12 @@ def step_figures(path, setup_path, vdd, core):
             raise BlockRunError(f"edge {edge} has no strobe in the record")
         return later[0]
 
-    def differential(n, instant):
-        return value_at(time, columns[f"i(vo{n}p)"], instant) - value_at(time, columns[f"i(vo{n}n)"], instant)
+    def sample(edge):
+        instant = strobe(edge)
+        held = value_at(time, columns["v(vh)"], instant)
+        currents = [value_at(time, columns[plus], instant) - value_at(time, columns[minus], instant)
+                    for plus, minus in fine + coarse]
+        return held, currents
 
     # Take the switching instants from the track clock
     trk_falls = edge_times(time, columns["v(trk)"], 0.5 * vdd, rising=False)
@@ -310,49 +367,57 @@ def step_figures(path, setup_path, vdd, core):
     aperture = [min(t for t in trk_falls if t > edge) - edge for edge in rises[1:last_edge]]
     restart = [min(t for t in trk_rises if t > fall) - fall for fall in falls[1:last_edge]]
 
-    # Developed fraction from settled samples, on outputs 0.5 to 3 LSB from a crossing
-    signals = core["signals"]
-    ratios = []
-    for first, count, _ in levels:
-        instant = strobe(first + count - 1)
-        held = value_at(time, columns["v(vh)"], instant)
-        for n in range(16):
-            _, place, _ = nearest_crossing([c for c in core["crossings"] if c[0] == n], held)
-            if 0.5 * LSB <= abs(held - place) <= 3 * LSB:
-                volts, signal = signals[n]
-                settled = float(np.interp(held, volts, signal))
-                ratios.append(differential(n, instant) / settled)
-    if len(ratios) < 5:
-        raise BlockRunError("too few outputs near a crossing to find the developed fraction")
-    developed = float(np.median(ratios))
-    if not 0.2 < developed < 1.5:
-        raise BlockRunError(f"developed fraction {developed:.3f} is not plausible")
+    # Locate the crossings at the strobe along the sweep, one edge a level after the settling edges
+    sweep = [level for level in levels if level[1] == 1]
+    first_level = levels[0]
+    sweep_edges = [(first_level[0] + first_level[1] - 1, first_level[2])] + [(edge, level) for edge, _, level in sweep]
+    samples = [(level, *sample(edge)) for edge, level in sweep_edges]
+    crossings = []
+    for n in range(16):
+        found = strobe_crossings([(held, currents[n]) for _, held, currents in samples], f"S{n}")
+        crossings += [(n, place, slope) for place, slope in found]
+    for k in range(64):
+        n, rising = k % 16, (k // 16) % 2 == 0
+        near = [place for output, place, slope in crossings
+                if output == n and (slope > 0) == rising and abs(place - (T0 + k * LSB)) <= 8 * LSB]
+        if len(near) != 1:
+            raise BlockRunError(f"transition {k} has {len(near)} crossings of S{n} at the strobe within 8 LSB")
+    coarse_crossings = []
+    for c in range(3):
+        found = strobe_crossings([(held, currents[16 + c]) for _, held, currents in samples], f"coarse {c}")
+        if len(found) != 1:
+            raise BlockRunError(f"coarse pair {c} crosses {len(found)} times at the strobe, expected once")
+        coarse_crossings.append(found[0])
+    hold_step = [(T0 + level * LSB, held - (T0 + level * LSB)) for level, held, _ in samples]
 
-    # Hold step from the last sample of each level, memory from the first after each step
-    hold_steps, errors = [], []
-    for index, (first, count, level) in enumerate(levels):
-        volts = T0 + level * LSB
-        settled_instant = strobe(first + count - 1)
-        settled_held = value_at(time, columns["v(vh)"], settled_instant)
-        # The source moves to the next level during this hold, so the level itself is the reference
-        hold_steps.append((volts, settled_held - volts))
-        if index == 0:
-            continue
-        output, _, slope = nearest_crossing(core["crossings"], volts)
-        first_instant = strobe(first)
-        held_error = value_at(time, columns["v(vh)"], first_instant) - settled_held
-        current_error = differential(output, first_instant) - differential(output, settled_instant)
-        step = volts - (T0 + levels[index - 1][2] * LSB)
-        errors.append((step, held_error + current_error / (developed * slope)))
-    steps, error = np.array(errors).T
-    memory = float(np.sum(steps * error) / np.sum(steps * steps))
-    merged = {}
-    for volts, step in hold_steps:
-        merged.setdefault(round(volts, 6), []).append(step)
-    return {"hold_step": sorted((volts, float(np.mean(values))) for volts, values in merged.items()),
-            "memory": memory, "developed": developed,
-            "aperture_ns": 1e9 * float(np.median(aperture)), "track_start_ns": 1e9 * float(np.median(restart)),
-            "memory_points": errors}
+    # Compare the slopes at the strobe with those of the DC sweep
+    ratios = []
+    for output, place, slope in crossings:
+        _, dc_place, dc_slope = nearest_crossing([c for c in core["crossings"] if c[0] == output], place)
+        if abs(dc_place - place) < LSB:
+            ratios.append(slope / dc_slope)
+    if len(ratios) < 32:
+        raise BlockRunError(f"only {len(ratios)} crossings at the strobe lie within 1 LSB of their DC places")
+    developed = float(np.median(ratios))
+
+    # Take the memory from the first sample after each step against the sample after it
+    steps = [level for level in levels if level[1] == 2]
+    errors = []
+    previous = sweep_edges[-1][1]
+    for edge, _, level in steps:
+        held_first, currents_first = sample(edge)
+        held_settled, currents_settled = sample(edge + 1)
+        output, _, slope = nearest_crossing(crossings, T0 + level * LSB)
+        error = held_first - held_settled + (currents_first[output] - currents_settled[output]) / slope
+        errors.append(((level - previous) * LSB, error))
+        previous = level
+    if len(errors) < 2:
+        raise BlockRunError("fewer than two steps to find the memory")
+    size, error = np.array(errors).T
+    memory = float(np.sum(size * error) / np.sum(size * size))
+    return {"crossings": crossings, "coarse": coarse_crossings, "hold_step": hold_step, "memory": memory,
+            "developed": developed, "aperture_ns": 1e9 * float(np.median(aperture)),
+            "track_start_ns": 1e9 * float(np.median(restart)), "memory_points": errors}
 
 
 def track_figures(path):
@@ -373,20 +438,23 @@ def track_figures(path):
 
 
 def block_runs(folder, header, netlist, vdd):
-    """Runs the four block decks in folder and returns the model's parameters."""
+    """Runs the block decks in folder and returns the model's parameters."""
     benches = os.path.join(ROOT, "benches")
     run_deck(folder, "core_sweep", deck_text(os.path.join(benches, "model", "core_sweep.sp"), header, netlist, {}))
     core = core_figures(os.path.join(folder, "core_sweep.txt"))
     log(f"core: {len(core['crossings'])} crossings, common mode {core['icm_fine'] * 1e6:.2f} uA fine and"
         f" {core['icm_coarse'] * 1e6:.2f} uA coarse, comparator inputs at {core['vcmp']:.3f} V")
 
-    # Find each comparator's offset coarsely, then finely about it
+    # Find each comparator's offset coarsely, then finely about it, with the core's output wiring
+    wiring = output_wiring(netlist)
+    log("core output wiring (fF): " + " ".join(f"{value * 1e15:.0f}" for value in wiring.values()))
     comparators = None
     centres = [0.0] * 19
     points = [[] for _ in range(19)]
     for name, stair in (("comparators_coarse", COARSE_STAIR), ("comparators_fine", FINE_STAIR)):
         settings = dict(stair, period=PERIOD, icm_fine=f"{core['icm_fine']:.6e}", icm_coarse=f"{core['icm_coarse']:.6e}")
         settings.update({f"centre{k}": f"{centres[k]:.4f}" for k in range(19)})
+        settings.update({f"cwire{name[1:]}": f"{value:.4e}" for name, value in wiring.items()})
         run_deck(folder, name, deck_text(os.path.join(benches, "model", "comparators.sp"), header, netlist, settings))
         os.replace(os.path.join(folder, "comparators.txt"), os.path.join(folder, f"{name}.txt"))
         comparators = comparator_figures(os.path.join(folder, f"{name}.txt"), vdd, stair["settle"], stair["cycles"],
@@ -396,19 +464,19 @@ def block_runs(folder, header, netlist, vdd):
     comparators["delays"] = [delay_fit(found) for found in points]
     log("comparator offsets (uA): " + " ".join(f"{value * 1e6:+.3f}" for value in comparators["offsets"]))
 
-    run_deck(folder, "step", deck_text(os.path.join(benches, "model", "step.sp"), header, netlist,
-                                       {"period": PERIOD, "vcmp": f"{core['vcmp']:.4f}"}))
-    steps = step_figures(os.path.join(folder, "step.txt"), os.path.join(folder, "step_setup.txt"), vdd, core)
-    log(f"step: developed {steps['developed']:.3f}, memory {steps['memory']:+.5f},"
-        f" aperture {steps['aperture_ns']:.3f} ns, hold steps "
-        + " ".join(f"{step * 1e3:+.2f}" for _, step in steps["hold_step"]) + " mV")
+    run_deck(folder, "sweep", deck_text(os.path.join(benches, "model", "sweep.sp"), header, netlist,
+                                        {"period": PERIOD, "vcmp": f"{core['vcmp']:.4f}"}))
+    sweep = sweep_figures(os.path.join(folder, "sweep.txt"), os.path.join(folder, "sweep_setup.txt"), vdd, core)
+    log(f"sweep: developed {sweep['developed']:.3f}, memory {sweep['memory']:+.5f},"
+        f" aperture {sweep['aperture_ns']:.3f} ns, hold step {min(s for _, s in sweep['hold_step']) * 1e3:+.2f}"
+        f" to {max(s for _, s in sweep['hold_step']) * 1e3:+.2f} mV")
 
     run_deck(folder, "th_settle", deck_text(os.path.join(benches, "th_settle.sp"), header, netlist, {}))
     track = track_figures(os.path.join(folder, "th_settle.txt"))
     log("tracking: " + " ".join(f"{volts:.2f} V {tau:.3f} ns" for volts, tau in track))
 
-    return {"crossings": core["crossings"], "coarse": core["coarse"], "offsets": comparators["offsets"],
+    return {"crossings": sweep["crossings"], "coarse": sweep["coarse"], "offsets": comparators["offsets"],
             "delays": comparators["delays"], "polarity": comparators["polarity"],
-            "developed": steps["developed"], "track": track, "hold_step": steps["hold_step"],
-            "memory": steps["memory"], "aperture_ns": steps["aperture_ns"],
-            "track_start_ns": steps["track_start_ns"]}
+            "developed": sweep["developed"], "track": track, "hold_step": sweep["hold_step"],
+            "memory": sweep["memory"], "aperture_ns": sweep["aperture_ns"],
+            "track_start_ns": sweep["track_start_ns"]}

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 // Every figure comes from a parameter file that the block runs write (model/params.py). Voltages
-// are at the core input (the hold node), currents are differential sink currents OnP - OnN.
+// are at the core input (the hold node), currents are differential sink currents OnP - OnN, and
+// slopes are those of the current at the strobe, as far as it has developed.
 module orrfoldsense_model #(
     parameter string PARAMETERS = "orrfoldsense.params",
     parameter real   STEP_NS = 0.05
@@ -35,7 +36,6 @@ module orrfoldsense_model #(
     real regeneration_ns [COMPARATORS];
     real delay_current [COMPARATORS];
     real polarity = 1.0;
-    real developed = 1.0;
 
     // track-and-hold
     int  track_count = 0;
@@ -113,9 +113,6 @@ module orrfoldsense_model #(
             end else if (key == "polarity") begin
                 fields = $fscanf(file, "%f", polarity);
                 seen |= 1 << 3;
-            end else if (key == "developed") begin
-                fields = $fscanf(file, "%f", developed);
-                seen |= 1 << 4;
             end else if (key == "track") begin
                 fields = $fscanf(file, "%f %f", first, second);
                 if (fields != 2 || track_count == MAX_TABLE || second <= 0.0)
@@ -146,7 +143,7 @@ module orrfoldsense_model #(
                 $fatal(1, "orrfoldsense_model: no value after %s in %s", key, file_name);
         end
         $fclose(file);
-        if (seen != 255 || crossing_count < 64 || track_count == 0 || step_count == 0)
+        if (seen != 239 || crossing_count < 64 || track_count == 0 || step_count == 0)
             $fatal(1, "orrfoldsense_model: %s is incomplete", file_name);
         for (int k = 1; k < track_count; k++)
             if (track_volts[k] <= track_volts[k - 1])
@@ -242,7 +239,7 @@ module orrfoldsense_model #(
         real delay;
         for (int k = 0; k < COMPARATORS; k++) begin
             if (k < 16)
-                current = developed * fine_current(k, sample);
+                current = fine_current(k, sample);
             else
                 current = coarse_slope[k - 16] * (sample - coarse_place[k - 16]);
             margin = polarity * (current - offset[k]);

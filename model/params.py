@@ -24,7 +24,7 @@ def transition(code):
 
 def write(path, parameters, header):
     """Writes a parameter file for orrfoldsense_model from a dictionary of block-run results."""
-    required = ["crossings", "coarse", "offsets", "delays", "polarity", "developed", "track",
+    required = ["crossings", "coarse", "offsets", "delays", "polarity", "track",
                 "hold_step", "memory", "aperture_ns", "track_start_ns"]
     for key in required:
         if key not in parameters:
@@ -37,12 +37,12 @@ def write(path, parameters, header):
     numbers = [value for _, place, slope in parameters["crossings"] for value in (place, slope)]
     numbers += [value for pair in parameters["coarse"] for value in pair] + list(parameters["offsets"])
     numbers += [value for triple in parameters["delays"] for value in triple]
-    numbers += [parameters[key] for key in ("polarity", "developed", "memory", "aperture_ns", "track_start_ns")]
+    numbers += [parameters[key] for key in ("polarity", "memory", "aperture_ns", "track_start_ns")]
     if not all(math.isfinite(value) for value in numbers):
         raise ParameterError("a parameter is not finite")
 
     lines = [f"# {line}" for line in header]
-    lines.append("# crossing: fine output, place (V at the hold node), slope (A/V of OnP - OnN sunk)")
+    lines.append("# crossing: fine output, place (V at the hold node), slope at the strobe (A/V of OnP - OnN sunk)")
     for output, place, slope in sorted(parameters["crossings"], key=lambda item: (item[0], item[1])):
         lines.append(f"crossing {output} {place:.7f} {slope:.6e}")
     lines.append("# coarse: coarse output, place (V), slope (A/V)")
@@ -56,7 +56,6 @@ def write(path, parameters, header):
     for index, (delay, regeneration, current) in enumerate(parameters["delays"]):
         lines.append(f"delay {index} {delay:.5f} {regeneration:.5f} {current:.6e}")
     lines.append(f"polarity {parameters['polarity']:+.0f}")
-    lines.append(f"developed {parameters['developed']:.5f}")
     lines.append("# track: input (V), tracking time constant (ns)")
     for volts, tau in sorted(parameters["track"]):
         lines.append(f"track {volts:.5f} {tau:.5f}")
@@ -85,7 +84,6 @@ def ideal():
         "offsets": [0.0] * COMPARATORS,
         "delays": [(1.0, 0.05, 1e-6)] * COMPARATORS,
         "polarity": 1.0,
-        "developed": 1.0,
         "track": [(0.8, 0.3), (1.3, 0.3)],
         "hold_step": [(0.8, 0.0), (1.3, 0.0)],
         "memory": 0.0,

@@ -147,16 +147,40 @@ class ComparatorTest(unittest.TestCase):
             blocks.comparator_figures(self.path, VDD, SETTLE, CYCLES, LOW, STEP)
 
 
-class StepSetupTest(unittest.TestCase):
+class SweepTest(unittest.TestCase):
 
-    def test_unparsed_setup(self):
-        print("blocks: an unparsed step schedule fails")
+    def test_unparsed_schedule(self):
+        print("blocks: an unparsed sweep schedule fails")
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
         handle.write("period 1e-08\nlevel 3 three 63.5\n")
         handle.close()
         self.addCleanup(os.unlink, handle.name)
         with self.assertRaises(blocks.BlockRunError):
-            blocks.step_figures(handle.name + ".wave", handle.name, VDD, {})
+            blocks.read_schedule(handle.name)
+
+    def test_missing_schedule(self):
+        print("blocks: a missing sweep schedule fails")
+        with self.assertRaises(blocks.BlockRunError):
+            blocks.read_schedule("/nonexistent/sweep_setup.txt")
+
+    def test_strobe_crossing(self):
+        print("blocks: a crossing between two strobes reads its place and slope")
+        points = [(1.0, -1e-6), (1.0 + 1.5 * LSB, 2e-6)]
+        (place, slope), = blocks.strobe_crossings(points, "S0")
+        self.assertAlmostEqual(place, 1.0 + 0.5 * LSB, places=9)
+        self.assertAlmostEqual(slope, 3e-6 / (1.5 * LSB), places=6)
+
+    def test_strobe_crossing_falling(self):
+        print("blocks: a falling crossing reads a negative slope")
+        points = [(1.0, 2e-6), (1.0 + 1.5 * LSB, -1e-6)]
+        (place, slope), = blocks.strobe_crossings(points, "S0")
+        self.assertAlmostEqual(place, 1.0 + 1.0 * LSB, places=9)
+        self.assertLess(slope, 0)
+
+    def test_held_voltage_falls(self):
+        print("blocks: a sweep whose held voltage falls fails")
+        with self.assertRaises(blocks.BlockRunError):
+            blocks.strobe_crossings([(1.0, -1e-6), (0.99, 1e-6)], "S0")
 
 
 class AgreeTest(unittest.TestCase):

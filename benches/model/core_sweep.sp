@@ -1,11 +1,11 @@
 Model block run: core and coarse pair crossings
 
-* supply and references
+* supply, and references through the source resistance of the converter benches
 VDD VDD 0 {vdd}
 VREFT REFT 0 1.55
-RREFT REFT T32 1
+RREFT REFT T32 10
 VREFB REFB 0 0.55
-RREFB REFB T0 1
+RREFB REFB T0 10
 IIREF 0 IREF 20u
 RIREF IREF 0 10Meg
 
