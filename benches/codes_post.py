@@ -154,15 +154,49 @@ def word_at_settled(time, signals, instant, vdd):
     return code, levels[6], levels[7]
 
 
-def sample_codes(time, signals, edges, first, count, latency, period, vdd):
-    """Code of each sample, read in the middle of its one-cycle validity window."""
-    codes = []
+def sample_words(time, signals, edges, first, count, latency, period, vdd):
+    """(code, under, over) of each sample, read in the middle of its one-cycle validity window."""
+    words = []
     for sample in range(first, first + count):
         if sample >= len(edges):
             raise BenchDataError(f"sample {sample} has no sampling edge in the record")
         instant = edges[sample] + (latency + 0.5) * period
-        codes.append(word_at(time, signals, instant, vdd)[0])
-    return codes
+        words.append(word_at(time, signals, instant, vdd))
+    return words
+
+
+def sample_codes(time, signals, edges, first, count, latency, period, vdd):
+    return [word[0] for word in sample_words(time, signals, edges, first, count, latency, period, vdd)]
+
+
+def range_errors(time, signals, edges, setup, period, vdd):
+    """Number of samples of the out-of-span inputs whose code or flags differ from the expected ones."""
+    first = setup_number(setup, "first_edge", int)
+    cycles = setup_number(setup, "cycles_per_input", int)
+    settle = setup_number(setup, "settle_cycles", int)
+    latency = setup_number(setup, "read_latency_cycles")
+    inputs = setup.get("inputs_v", "").split()
+    codes = setup_list(setup, "expected_codes")
+    unders = setup_list(setup, "expected_under")
+    overs = setup_list(setup, "expected_over")
+    if not len(inputs) == len(codes) == len(unders) == len(overs):
+        raise BenchDataError("setup.txt gives unequal numbers of inputs, codes and flags")
+    if settle < 0 or cycles <= settle:
+        raise BenchDataError(f"{cycles} cycles an input leave no sample after {settle} settling cycles")
+    if any(code not in range(64) for code in codes) or any(flag not in (0, 1) for flag in unders + overs):
+        raise BenchDataError("expected codes must lie in 0 to 63 and flags be 0 or 1")
+
+    errors = 0
+    for index, expected in enumerate(zip(codes, unders, overs)):
+        start = first + index * cycles + settle
+        words = sample_words(time, signals, edges, start, cycles - settle, latency, period, vdd)
+        for sample, word in enumerate(words, start):
+            wrong = word != expected
+            errors += wrong
+            print(f"codes_post: input {inputs[index]} V sample {sample} code {word[0]} under {word[1]}"
+                  f" over {word[2]}, expected {expected[0]} under {expected[1]} over {expected[2]}"
+                  + (" WRONG" if wrong else ""))
+    return errors
 
 
 def ramp_figures(codes):
@@ -238,8 +272,10 @@ def run(folder):
             print(f"codes_post: input {index} expected {code} read {' '.join(str(r) for r in read)}")
             worst = max([worst] + [abs(r - code) for r in read])
         print(f"code_error_max = {worst}")
+    elif mode == "range":
+        print(f"range_errors = {range_errors(time, signals, edges, setup, period, vdd)}")
     else:
-        raise BenchDataError(f"setup.txt mode '{mode}' is neither ramp nor convert")
+        raise BenchDataError(f"setup.txt mode '{mode}' is not ramp, convert or range")
 
 
 def main(argv):

@@ -245,6 +245,90 @@ class ConvertTests(unittest.TestCase):
         self.assertEqual(figures["code_error_max"], 2)
 
 
+RANGE_SETUP = {"mode": "range", "vdd": VDD, "period": PERIOD, "first_edge": 2, "cycles_per_input": 4,
+               "settle_cycles": 1, "read_latency_cycles": 1.1, "inputs_v": "0.70 0.50 1.40",
+               "expected_codes": "0 0 63", "expected_under": "1 1 0", "expected_over": "0 0 1"}
+
+
+class RangeTests(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="codes_post_")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def range_run(self, read, setup=None):
+        """read: the four words of each input, the first of them in its settling cycle."""
+        words = [(37, 0, 0)] * 2
+        for input_words in read:
+            words += input_words
+        write_run(self.folder, words, setup or RANGE_SETUP)
+        return run_post(self.folder)
+
+    def test_flags_right(self):
+        print("codes_post: every out-of-span sample reads its clamp and flag")
+        status, figures, text = self.range_run([[(0, 1, 0)] * 4, [(0, 1, 0)] * 4, [(63, 0, 1)] * 4])
+        self.assertEqual(status, 0, text)
+        self.assertEqual(figures["range_errors"], 0)
+
+    def test_aliased_codes_counted(self):
+        print("codes_post: aliased codes at 0.50 V and 1.40 V, three samples each")
+        status, figures, text = self.range_run([[(0, 1, 0)] * 4, [(14, 0, 0)] * 4, [(46, 0, 0)] * 4])
+        self.assertEqual(status, 0, text)
+        self.assertEqual(figures["range_errors"], 6)
+
+    def test_swapped_flags_counted(self):
+        print("codes_post: OVER in place of UNDER and UNDER in place of OVER")
+        status, figures, text = self.range_run([[(0, 1, 0)] * 3 + [(0, 0, 1)], [(0, 1, 0)] * 4,
+                                                [(63, 0, 1), (63, 1, 0), (63, 0, 1), (63, 0, 1)]])
+        self.assertEqual(status, 0, text)
+        self.assertEqual(figures["range_errors"], 2)
+
+    def test_flag_without_clamp_counted(self):
+        print("codes_post: UNDER with code 1 and OVER with code 62")
+        status, figures, text = self.range_run([[(0, 1, 0), (1, 1, 0), (0, 1, 0), (0, 1, 0)],
+                                                [(0, 1, 0)] * 4, [(63, 0, 1)] * 3 + [(62, 0, 1)]])
+        self.assertEqual(status, 0, text)
+        self.assertEqual(figures["range_errors"], 2)
+
+    def test_settling_cycle_not_judged(self):
+        print("codes_post: wrong words in the settling cycles only")
+        status, figures, text = self.range_run([[(19, 0, 0)] + [(0, 1, 0)] * 3, [(14, 0, 0)] + [(0, 1, 0)] * 3,
+                                                [(62, 0, 0)] + [(63, 0, 1)] * 3])
+        self.assertEqual(status, 0, text)
+        self.assertEqual(figures["range_errors"], 0)
+
+    def test_missing_flag_list_fails(self):
+        print("codes_post: setup without expected_over must fail")
+        setup = dict(RANGE_SETUP)
+        del setup["expected_over"]
+        status, figures, text = self.range_run([[(0, 1, 0)] * 4, [(0, 1, 0)] * 4, [(63, 0, 1)] * 4], setup)
+        self.assertNotEqual(status, 0, text)
+        self.assertEqual(figures, {}, text)
+
+    def test_short_flag_list_fails(self):
+        print("codes_post: two UNDER flags for three inputs must fail")
+        setup = dict(RANGE_SETUP, expected_under="1 1")
+        status, figures, text = self.range_run([[(0, 1, 0)] * 4, [(0, 1, 0)] * 4, [(63, 0, 1)] * 4], setup)
+        self.assertNotEqual(status, 0, text)
+        self.assertEqual(figures, {}, text)
+
+    def test_flag_not_a_bit_fails(self):
+        print("codes_post: a flag of 2 must fail")
+        setup = dict(RANGE_SETUP, expected_over="0 0 2")
+        status, figures, text = self.range_run([[(0, 1, 0)] * 4, [(0, 1, 0)] * 4, [(63, 0, 1)] * 4], setup)
+        self.assertNotEqual(status, 0, text)
+        self.assertEqual(figures, {}, text)
+
+    def test_record_too_short_fails(self):
+        print("codes_post: eight cycles an input in a record of four must fail")
+        setup = dict(RANGE_SETUP, cycles_per_input=8)
+        status, figures, text = self.range_run([[(0, 1, 0)] * 4, [(0, 1, 0)] * 4, [(63, 0, 1)] * 4], setup)
+        self.assertNotEqual(status, 0, text)
+        self.assertEqual(figures, {}, text)
+
+
 class BrokenInputTests(unittest.TestCase):
 
     def setUp(self):
@@ -270,6 +354,12 @@ class BrokenInputTests(unittest.TestCase):
     def test_garbled_wave(self):
         print("codes_post: waveform with an unparsed line")
         shutil.copy(os.path.join(CASES, "ramp_setup.txt"), os.path.join(self.folder, "setup.txt"))
+        shutil.copy(os.path.join(CASES, "garbled_wave.dat"), os.path.join(self.folder, "wave.dat"))
+        self.assert_fails()
+
+    def test_garbled_range_wave(self):
+        print("codes_post: range setup with a waveform with an unparsed line")
+        shutil.copy(os.path.join(CASES, "range_setup.txt"), os.path.join(self.folder, "setup.txt"))
         shutil.copy(os.path.join(CASES, "garbled_wave.dat"), os.path.join(self.folder, "wave.dat"))
         self.assert_fails()
 
