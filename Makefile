@@ -10,7 +10,7 @@ RTL := rtl/encoder.sv
 COSIM := rtl/encoder_cosim.sv
 MODEL := model/orrfoldsense_model.sv model/model_tb.sv
 
-.PHONY: all build test demo signoff budget crossed layout layout-plot plots encoder-flow clean
+.PHONY: all build test demo signoff budget crossed speed-change layout layout-plot plots encoder-flow clean
 
 all: build
 
@@ -57,6 +57,15 @@ budget:
 # Run each block's shortest bench at the crossed corners (not part of CI)
 crossed:
 	$(PYTHON) scripts/crossed_corners.py
+
+# Time the settling after each change of SPEED, once at typical (not part of CI)
+# The bench is no sign-off bench, so it runs from a copy of the configuration under build/.
+SPEED_CHANGE_RUN := build/signoff/speed_change.sim.speed_change/spec/speed_change/typical
+speed-change: build
+	@mkdir -p build/scratch
+	{ cat signoff/orrfoldsense.toml; printf '\n[[bench]]\nname = "speed_change"\ndeck = "benches/speed_change.sp"\npost = "python3 benches/speed_change_post.py"\nminutes = 120\n'; } > build/scratch/speed_change.toml
+	$(SIGNOFF) sim build/scratch/speed_change.toml speed_change --corner typical
+	@grep -h 'speed_change_post:\| = ' $(SPEED_CHANGE_RUN)/post.log
 
 # Draw the core from the kit's device generators
 layout: build/layout/core.gds
