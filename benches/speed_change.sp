@@ -9,7 +9,9 @@ Vfast fast 0 PULSE(0 {vdd} 5n 50p 50p {5n-50p} 10n)
 Vslow slow 0 PULSE(0 {vdd} 140n 50p 50p {20n-50p} 40n)
 Bclk clk_src 0 V = v(speed) > {vdd/2} ? v(fast) : v(slow)
 
-* mode: 25 MS/s from 123.5 ns, 100 MS/s again from 4603.5 ns
+* mode, 25 MS/s from 123.5 ns and 100 MS/s again from 4603.5 ns
+* With the clock stopped the supply current came within 2 % about 3.2 us after the fall and 2.1 us
+* after the rise, so each mode runs about 1.3 us longer than that, for the final value.
 Vspeed speed 0 PWL(0 {vdd} 123.5n {vdd} 123.6n 0 4603.5n 0 4603.6n {vdd})
 
 .include benches/fixture.inc
