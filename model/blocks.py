@@ -249,7 +249,7 @@ def comparator_figures(path, vdd, settle, cycles, stair_low, stair_step, centres
     period = strobes[1] - strobes[0]
     stair = np.array([value_at(time, columns["v(stair)"], instant) for instant in strobes])
     expected = stair_low + stair_step * np.arange(cycles)
-    if np.max(np.abs(stair - expected)) > 0.01 * stair_step:
+    if np.max(np.abs(stair - expected)) > 0.01 * abs(stair_step):
         raise BlockRunError("the staircase does not hold its planned values at the strobes")
     offsets, points, polarities = [], [], []
     for k, cell in enumerate(cells):
@@ -258,7 +258,7 @@ def comparator_figures(path, vdd, settle, cycles, stair_low, stair_step, centres
                               for instant in strobes])
         if decisions[0] == decisions[-1]:
             raise BlockRunError(f"comparator {k} does not flip within the staircase")
-        polarities.append(1.0 if decisions[-1] else -1.0)
+        polarities.append(1.0 if decisions[-1] == (stair_step > 0) else -1.0)
         flips = np.nonzero(decisions[1:] != decisions[:-1])[0]
         if flips[-1] - flips[0] > 3:
             raise BlockRunError(f"comparator {k} flips {len(flips)} times over {flips[-1] - flips[0] + 1} steps")
@@ -268,7 +268,7 @@ def comparator_figures(path, vdd, settle, cycles, stair_low, stair_step, centres
         found = []
         for instant, current in zip(strobes, inputs):
             margin = abs(current - offset)
-            if margin < 0.25 * stair_step * 1e-6:
+            if margin < 0.25 * abs(stair_step) * 1e-6:
                 continue
             fired = [edge for node in ("set", "reset")
                      for edge in edge_times(time, columns[f"v({cell}.{node})"], 0.5 * vdd)
@@ -354,10 +354,11 @@ def sweep_figures(path, setup_path, vdd, core):
             raise BlockRunError(f"edge {edge} has no strobe in the record")
         return later[0]
 
-    def sample(edge):
+    def sample(edge, common=False):
         instant = strobe(edge)
         held = value_at(time, columns["v(vh)"], instant)
-        currents = [value_at(time, columns[plus], instant) - value_at(time, columns[minus], instant)
+        sign = 1.0 if common else -1.0
+        currents = [value_at(time, columns[plus], instant) + sign * value_at(time, columns[minus], instant)
                     for plus, minus in fine + coarse]
         return held, currents
 
@@ -390,6 +391,18 @@ def sweep_figures(path, setup_path, vdd, core):
         coarse_crossings.append(found[0])
     hold_step = [(T0 + level * LSB, held - (T0 + level * LSB)) for level, held, _ in samples]
 
+    # Take each output's common-mode current at its own crossings, for the comparator run
+    sums = [sample(edge, common=True)[1] for edge, _ in sweep_edges]
+    common = []
+    for index in range(19):
+        values = [0.5 * (sums[j][index] + (sums[j + 1][index] - sums[j][index])
+                         * samples[j][2][index] / (samples[j][2][index] - samples[j + 1][2][index]))
+                  for j in range(len(samples) - 1)
+                  if samples[j][2][index] * samples[j + 1][2][index] < 0]
+        if not values:
+            raise BlockRunError(f"output {index} has no crossing to take its common mode at")
+        common.append(float(np.mean(values)))
+
     # Compare the slopes at the strobe with those of the DC sweep
     ratios = []
     for output, place, slope in crossings:
@@ -416,6 +429,7 @@ def sweep_figures(path, setup_path, vdd, core):
     size, error = np.array(errors).T
     memory = float(np.sum(size * error) / np.sum(size * size))
     return {"crossings": crossings, "coarse": coarse_crossings, "hold_step": hold_step, "memory": memory,
+            "common": common,
             "developed": developed, "aperture_ns": 1e9 * float(np.median(aperture)),
             "track_start_ns": 1e9 * float(np.median(restart)), "memory_points": errors}
 
@@ -445,6 +459,14 @@ def block_runs(folder, header, netlist, vdd):
     log(f"core: {len(core['crossings'])} crossings, common mode {core['icm_fine'] * 1e6:.2f} uA fine and"
         f" {core['icm_coarse'] * 1e6:.2f} uA coarse, comparator inputs at {core['vcmp']:.3f} V")
 
+    run_deck(folder, "sweep", deck_text(os.path.join(benches, "model", "sweep.sp"), header, netlist,
+                                        {"period": PERIOD, "vcmp": f"{core['vcmp']:.4f}"}))
+    sweep = sweep_figures(os.path.join(folder, "sweep.txt"), os.path.join(folder, "sweep_setup.txt"), vdd, core)
+    log("common mode at the crossings (uA): " + " ".join(f"{value * 1e6:.2f}" for value in sweep["common"]))
+    log(f"sweep: developed {sweep['developed']:.3f}, memory {sweep['memory']:+.5f},"
+        f" aperture {sweep['aperture_ns']:.3f} ns, hold step {min(s for _, s in sweep['hold_step']) * 1e3:+.2f}"
+        f" to {max(s for _, s in sweep['hold_step']) * 1e3:+.2f} mV")
+
     # Find each comparator's offset coarsely, then finely about it, with the core's output wiring
     wiring = output_wiring(netlist)
     log("core output wiring (fF): " + " ".join(f"{value * 1e15:.0f}" for value in wiring.values()))
@@ -452,9 +474,10 @@ def block_runs(folder, header, netlist, vdd):
     centres = [0.0] * 19
     points = [[] for _ in range(19)]
     for name, stair in (("comparators_coarse", COARSE_STAIR), ("comparators_fine", FINE_STAIR)):
-        settings = dict(stair, period=PERIOD, icm_fine=f"{core['icm_fine']:.6e}", icm_coarse=f"{core['icm_coarse']:.6e}")
+        settings = dict(stair, period=PERIOD)
+        settings.update({f"icm{k}": f"{sweep['common'][k]:.6e}" for k in range(19)})
         settings.update({f"centre{k}": f"{centres[k]:.4f}" for k in range(19)})
-        settings.update({f"cwire{name[1:]}": f"{value:.4e}" for name, value in wiring.items()})
+        settings.update({f"cwire{net[1:]}": f"{value:.4e}" for net, value in wiring.items()})
         run_deck(folder, name, deck_text(os.path.join(benches, "model", "comparators.sp"), header, netlist, settings))
         os.replace(os.path.join(folder, "comparators.txt"), os.path.join(folder, f"{name}.txt"))
         comparators = comparator_figures(os.path.join(folder, f"{name}.txt"), vdd, stair["settle"], stair["cycles"],
@@ -463,13 +486,6 @@ def block_runs(folder, header, netlist, vdd):
         points = [old + new for old, new in zip(points, comparators["points"])]
     comparators["delays"] = [delay_fit(found) for found in points]
     log("comparator offsets (uA): " + " ".join(f"{value * 1e6:+.3f}" for value in comparators["offsets"]))
-
-    run_deck(folder, "sweep", deck_text(os.path.join(benches, "model", "sweep.sp"), header, netlist,
-                                        {"period": PERIOD, "vcmp": f"{core['vcmp']:.4f}"}))
-    sweep = sweep_figures(os.path.join(folder, "sweep.txt"), os.path.join(folder, "sweep_setup.txt"), vdd, core)
-    log(f"sweep: developed {sweep['developed']:.3f}, memory {sweep['memory']:+.5f},"
-        f" aperture {sweep['aperture_ns']:.3f} ns, hold step {min(s for _, s in sweep['hold_step']) * 1e3:+.2f}"
-        f" to {max(s for _, s in sweep['hold_step']) * 1e3:+.2f} mV")
 
     run_deck(folder, "th_settle", deck_text(os.path.join(benches, "th_settle.sp"), header, netlist, {}))
     track = track_figures(os.path.join(folder, "th_settle.txt"))

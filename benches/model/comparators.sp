@@ -16,88 +16,88 @@ Xclockgen clk speed trk trkb eclk eq eqb boost feq feqb vdd 0 clockgen
 Xbias iref speed avg_en nbt picc piccc pcm pcas vdd 0 bias
 
 * Differential input staircase (uA), one step a cycle 1 ns after the sampling edge, from
-* stair_low after a few cycles that settle the bias, about each comparator's own centre; the
-* common mode is the core's own.
+* stair_low after a few cycles that settle the bias, about each comparator's own centre; each common mode is that of
+* its core output at its crossings.
 .param first_step={settle*period + period/2 + 1n}
 Bstair stair 0 V = {stair_low} + {stair_step} * floor((time - {first_step}) / {period}) * (time > {first_step})
 Rstair stair 0 1Meg
 
 * input sinks, each with the drain of a network output device and, for the fine comparators,
 * the wiring of its core output net as extracted
-BI0P F0P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre0})
-BI0N F0N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre0})
+BI0P F0P 0 I = {icm0} + 0.5u * (v(stair) + {centre0})
+BI0N F0N 0 I = {icm0} - 0.5u * (v(stair) + {centre0})
 CL0P F0P 0 {40f + cwire0p}
 CL0N F0N 0 {40f + cwire0n}
-BI1P F1P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre1})
-BI1N F1N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre1})
+BI1P F1P 0 I = {icm1} + 0.5u * (v(stair) + {centre1})
+BI1N F1N 0 I = {icm1} - 0.5u * (v(stair) + {centre1})
 CL1P F1P 0 {40f + cwire1p}
 CL1N F1N 0 {40f + cwire1n}
-BI2P F2P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre2})
-BI2N F2N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre2})
+BI2P F2P 0 I = {icm2} + 0.5u * (v(stair) + {centre2})
+BI2N F2N 0 I = {icm2} - 0.5u * (v(stair) + {centre2})
 CL2P F2P 0 {40f + cwire2p}
 CL2N F2N 0 {40f + cwire2n}
-BI3P F3P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre3})
-BI3N F3N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre3})
+BI3P F3P 0 I = {icm3} + 0.5u * (v(stair) + {centre3})
+BI3N F3N 0 I = {icm3} - 0.5u * (v(stair) + {centre3})
 CL3P F3P 0 {40f + cwire3p}
 CL3N F3N 0 {40f + cwire3n}
-BI4P F4P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre4})
-BI4N F4N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre4})
+BI4P F4P 0 I = {icm4} + 0.5u * (v(stair) + {centre4})
+BI4N F4N 0 I = {icm4} - 0.5u * (v(stair) + {centre4})
 CL4P F4P 0 {40f + cwire4p}
 CL4N F4N 0 {40f + cwire4n}
-BI5P F5P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre5})
-BI5N F5N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre5})
+BI5P F5P 0 I = {icm5} + 0.5u * (v(stair) + {centre5})
+BI5N F5N 0 I = {icm5} - 0.5u * (v(stair) + {centre5})
 CL5P F5P 0 {40f + cwire5p}
 CL5N F5N 0 {40f + cwire5n}
-BI6P F6P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre6})
-BI6N F6N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre6})
+BI6P F6P 0 I = {icm6} + 0.5u * (v(stair) + {centre6})
+BI6N F6N 0 I = {icm6} - 0.5u * (v(stair) + {centre6})
 CL6P F6P 0 {40f + cwire6p}
 CL6N F6N 0 {40f + cwire6n}
-BI7P F7P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre7})
-BI7N F7N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre7})
+BI7P F7P 0 I = {icm7} + 0.5u * (v(stair) + {centre7})
+BI7N F7N 0 I = {icm7} - 0.5u * (v(stair) + {centre7})
 CL7P F7P 0 {40f + cwire7p}
 CL7N F7N 0 {40f + cwire7n}
-BI8P F8P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre8})
-BI8N F8N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre8})
+BI8P F8P 0 I = {icm8} + 0.5u * (v(stair) + {centre8})
+BI8N F8N 0 I = {icm8} - 0.5u * (v(stair) + {centre8})
 CL8P F8P 0 {40f + cwire8p}
 CL8N F8N 0 {40f + cwire8n}
-BI9P F9P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre9})
-BI9N F9N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre9})
+BI9P F9P 0 I = {icm9} + 0.5u * (v(stair) + {centre9})
+BI9N F9N 0 I = {icm9} - 0.5u * (v(stair) + {centre9})
 CL9P F9P 0 {40f + cwire9p}
 CL9N F9N 0 {40f + cwire9n}
-BI10P F10P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre10})
-BI10N F10N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre10})
+BI10P F10P 0 I = {icm10} + 0.5u * (v(stair) + {centre10})
+BI10N F10N 0 I = {icm10} - 0.5u * (v(stair) + {centre10})
 CL10P F10P 0 {40f + cwire10p}
 CL10N F10N 0 {40f + cwire10n}
-BI11P F11P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre11})
-BI11N F11N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre11})
+BI11P F11P 0 I = {icm11} + 0.5u * (v(stair) + {centre11})
+BI11N F11N 0 I = {icm11} - 0.5u * (v(stair) + {centre11})
 CL11P F11P 0 {40f + cwire11p}
 CL11N F11N 0 {40f + cwire11n}
-BI12P F12P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre12})
-BI12N F12N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre12})
+BI12P F12P 0 I = {icm12} + 0.5u * (v(stair) + {centre12})
+BI12N F12N 0 I = {icm12} - 0.5u * (v(stair) + {centre12})
 CL12P F12P 0 {40f + cwire12p}
 CL12N F12N 0 {40f + cwire12n}
-BI13P F13P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre13})
-BI13N F13N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre13})
+BI13P F13P 0 I = {icm13} + 0.5u * (v(stair) + {centre13})
+BI13N F13N 0 I = {icm13} - 0.5u * (v(stair) + {centre13})
 CL13P F13P 0 {40f + cwire13p}
 CL13N F13N 0 {40f + cwire13n}
-BI14P F14P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre14})
-BI14N F14N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre14})
+BI14P F14P 0 I = {icm14} + 0.5u * (v(stair) + {centre14})
+BI14N F14N 0 I = {icm14} - 0.5u * (v(stair) + {centre14})
 CL14P F14P 0 {40f + cwire14p}
 CL14N F14N 0 {40f + cwire14n}
-BI15P F15P 0 I = {icm_fine} + 0.5u * (v(stair) + {centre15})
-BI15N F15N 0 I = {icm_fine} - 0.5u * (v(stair) + {centre15})
+BI15P F15P 0 I = {icm15} + 0.5u * (v(stair) + {centre15})
+BI15N F15N 0 I = {icm15} - 0.5u * (v(stair) + {centre15})
 CL15P F15P 0 {40f + cwire15p}
 CL15N F15N 0 {40f + cwire15n}
-BJ0P G0P 0 I = {icm_coarse} + 0.5u * (v(stair) + {centre16})
-BJ0N G0N 0 I = {icm_coarse} - 0.5u * (v(stair) + {centre16})
+BJ0P G0P 0 I = {icm16} + 0.5u * (v(stair) + {centre16})
+BJ0N G0N 0 I = {icm16} - 0.5u * (v(stair) + {centre16})
 CM0P G0P 0 40f
 CM0N G0N 0 40f
-BJ1P G1P 0 I = {icm_coarse} + 0.5u * (v(stair) + {centre17})
-BJ1N G1N 0 I = {icm_coarse} - 0.5u * (v(stair) + {centre17})
+BJ1P G1P 0 I = {icm17} + 0.5u * (v(stair) + {centre17})
+BJ1N G1N 0 I = {icm17} - 0.5u * (v(stair) + {centre17})
 CM1P G1P 0 40f
 CM1N G1N 0 40f
-BJ2P G2P 0 I = {icm_coarse} + 0.5u * (v(stair) + {centre18})
-BJ2N G2N 0 I = {icm_coarse} - 0.5u * (v(stair) + {centre18})
+BJ2P G2P 0 I = {icm18} + 0.5u * (v(stair) + {centre18})
+BJ2N G2N 0 I = {icm18} - 0.5u * (v(stair) + {centre18})
 CM2P G2P 0 40f
 CM2N G2N 0 40f
 
