@@ -83,15 +83,19 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
      - A model built from DC crossings alone misses the hold step; 1 mV of step gives about 16 differing
        ramp samples against the 4 allowed.
      - medium
-     - The model will carry the hold step against input from a clocked track-and-hold run.
-     - ``model_agree`` (not built yet, pending).
+     - The model carries the hold step against input, and takes its crossings at the strobe, from a
+       clocked sweep of the track-and-hold and core (``benches/model/sweep.sp``); the hold step reads
+       up to 5.5 mV near 0.87 V at typical.
+     - ``model_agree`` (119 of 128 samples against 124, doc/attempts/model_matches.md, pending).
    * - 11
      - Inputs more than 8 LSB outside the span alias to in-range codes with no flag; a rail at 0.72 V
        reads 21.
      - medium
-     - The datasheet will state the flagged range, 0.74 V to 1.36 V; range comparators at T(-4) and T(68)
-       are the first extension.
-     - A static test at 0.70 V, 0.50 V and 1.40 V (not built yet, pending).
+     - The datasheet states the flagged range measured at typical, about 0.745 V to 1.35 V; range
+       comparators at T(-4) and T(68) are the first extension. Beyond the span the comparators can
+       also keep the previous fine code (doc/failures.md).
+     - ``range_test`` at typical (0.70 V reads 19 and 1.40 V reads 47, a listed miss, range_flags
+       in ``signoff/pending``).
    * - 12
      - A ramp that moves 0.51 LSB a sample cannot show latency, because a one-cycle slip looks like a
        0.5 LSB offset.
@@ -226,8 +230,8 @@ step limits). The findings and what was done:
    * - R7
      - The encoder ORs the indices of every run end, so two run ends read far off.
      - medium
-     - Not changed yet.
-     - ``encoder_sim`` (pending, with the model).
+     - The encoder takes one run end, so a code with two run ends reads within one code of either.
+     - ``encoder_sim`` cases with two and three run ends, and ``tests/encoder_tb.sv`` in ``make test``.
    * - R8
      - The nominal core sweep at every corner had been run only on an earlier version of the cells.
      - medium

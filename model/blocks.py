@@ -23,8 +23,8 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 # Comparator staircases (uA): a coarse pass over the whole range, then a fine pass about each
 # comparator's coarse offset
-COARSE_STAIR = {"settle": 3, "cycles": 12, "stair_low": -1.8, "stair_step": 0.33}
-FINE_STAIR = {"settle": 3, "cycles": 16, "stair_low": -0.21, "stair_step": 0.028}
+COARSE_STAIR = {"settle": 1, "cycles": 13, "stair_low": -3.0, "stair_step": 0.5}
+FINE_STAIR = {"settle": 1, "cycles": 20, "stair_low": -0.285, "stair_step": 0.03}
 
 # crossings closer than this to a sweep end are not trusted
 SWEEP_MARGIN = 0.005

@@ -21,7 +21,8 @@ VREFT, VREFB -> ladder -> folder and coarse taps     IREF, SPEED -> bias     CLK
 | comparator | `cells/comparator.spice` | regenerative current comparator with ICC sources, equalizer, boost latch and SR latch |
 | bias | `cells/bias.spice` | mirrors from IREF, SPEED selects full or quarter current, replicas for the common-mode sources and for the fine and coarse comparator ICC gates (the fine one follows AVG_EN) |
 | clockgen | `cells/clockgen.spice` | track, equalize, boost and encoder clocks from CLK |
-| encoder | `rtl/encoder.sv` | bubble correction, coarse-fine synchronization, one register stage |
+| encoder | `rtl/encoder.sv` | bubble correction, one graded run end for the fine position, coarse-fine synchronization, one register stage; placed and routed on sky130_fd_sc_hd by `scripts/encoder_flow.sh` |
+| model | `model/orrfoldsense_model.sv` | real-number SystemVerilog model around the encoder RTL, with its parameters from block runs (`model/blocks.py`) |
 | adc | `cells/adc.spice` | `adc_analog` wires the analog blocks; `adc` adds the encoder, which the testbenches run through `d_cosim` |
 
 ## Results
@@ -140,10 +141,12 @@ The project needs these tools on the machine:
 |---|---|
 | `signoff` | the project's sign-off command; only a run whose last line reads `SIGNOFF PASS` is signed off |
 | ngspice 45 with XSPICE `d_cosim` and its Icarus Verilog bridge (`ivlng.so`) | every testbench |
-| Icarus Verilog 13 and Verilator 5 | the encoder and its tests |
+| Icarus Verilog 13 and Verilator 5 | the encoder, the model and their benches |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | the encoder's place and route (`encoder_flow`) |
 | Python 3 with NumPy | post scripts and tests |
 | Magic 8.3 | draws the core from `layout/core.tcl` |
 | the `klayout` Python module (the interpreter in `$PYTHON_EXE`) | draws doc/core_layout.png (`make layout-plot`, outside CI) |
+| Matplotlib (`pip install matplotlib`) | draws the datasheet curves (`make plots`, outside CI) |
 | sky130A under `$PDK_ROOT` | device models and the Magic technology |
 
 | Command | What it does |
@@ -154,6 +157,9 @@ The project needs these tools on the machine:
 | `make budget` | core_dc with mismatch in one device group at a time; writes doc/budget_table.md (outside CI) |
 | `make crossed` | the shortest bench of each block at the crossed corners of doc/crossed_corners.md (outside CI) |
 | `make demo` | converts sixteen static inputs at the typical corner and prints the codes |
+| `make plots` | runs model_sndr at typical and slow_hot and draws the model's DNL, INL and SNDR curves and the ramp of the last model_agree run into doc/ (outside CI) |
+| `make encoder-flow` | places and routes the encoder and prints its slack and routing violations |
+| `make speed-change` | converts a static input through a change of SPEED each way at typical and prints the settling times (outside CI, about 50 CPU minutes) |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what is missing, builds from source, runs `make test` and `signoff run` on every configuration, and prints `signoff/pending` |
 

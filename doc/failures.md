@@ -156,3 +156,18 @@ Fix: the common-mode sources give 5.4 It and a floor sink of 0.5 It (a half tail
 
 Cause: found by the crossed-corner run of convert (schematic core, doc/crossed_corners.md). After a full-scale downward step the pair source nodes fall at It over their capacitance, the folding nodes pass the sources' surplus through the cascodes, and the network diodes' common mode is still high at the strobe; the network outputs then sink more than the comparators' ICC sources give, the comparator inputs sit near 0.45 V in place of 0.68 V, the boost latch does not decide, and the first sample keeps the previous state (codes 6, 10 and 14 read 0, 0 and 19).
 Fix: none yet; listed in signoff/pending as crossed_slow_cold_high.
+
+## Codes held over from the previous input beyond the span
+
+Cause: found by range_test (extracted core, typical). Below about 0.74 V and above about 1.35 V the network outputs sink more than the comparators' ICC sources give, the comparator inputs fall to about 0.15 V to 0.2 V at the strobe, the boost latches do not decide, and the SR latches keep the previous fine code. After 1.40 V, inputs of 0.70 V and 0.50 V both read 14 for eight samples; 0.50 V reads 0 with UNDER only when the previous input leaves the fine code there. Inside the span the comparators decide normally.
+Fix: none yet. The datasheet states the flagged range, and the range comparators at T(-4) and T(68) that force the clamp are the first extension; range_flags stays listed in signoff/pending.
+
+## Wrong codes for 1.25 us after a change to fast mode
+
+Cause: found by speed_change (extracted core, typical). After SPEED rises, the code at the centre of code 37 reads 51 for about 120 samples, 1.25 us, while the supply current is still settling; the likely cause is the comparator ICC bias (PICC), which in a run with the clock stopped was 30 mV off its final value 1.5 us after the change while NBT was within 2.2 mV. PICC was not saved in the clocked run, so this is not confirmed.
+Fix: none yet. The datasheet states that codes are invalid for 1.3 us after a change to fast mode.
+
+## Comparator offsets from the core's output wiring
+
+Cause: the model's first comparator run fed every comparator through the same 40 fF, and its ramp differed from the transistor ramp on 16 to 20 of 128 samples at typical, always by one code, at transitions scattered over the outputs. The extracted core puts 80 fF to 190 fF of wiring on each output net, with up to 10 fF between the two nets of one output (S5 and S11), and the comparators integrate the 20 uA common-mode current onto those nodes, so unequal wiring is an offset of its own.
+Fix: the model's comparator run loads each comparator input with its own output net's extracted capacitance (read from the netlist under test). The imbalance itself stays in the layout; balancing the output routes is the layout fix.
