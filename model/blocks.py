@@ -259,10 +259,19 @@ def comparator_figures(path, vdd, settle, cycles, stair_low, stair_step, centres
         if decisions[0] == decisions[-1]:
             raise BlockRunError(f"comparator {k} does not flip within the staircase")
         polarities.append(1.0 if decisions[-1] == (stair_step > 0) else -1.0)
-        flips = np.nonzero(decisions[1:] != decisions[:-1])[0]
-        if flips[-1] - flips[0] > 3:
-            raise BlockRunError(f"comparator {k} flips {len(flips)} times over {flips[-1] - flips[0] + 1} steps")
-        offset = 0.5 * (inputs[flips[0]] + inputs[flips[-1] + 1])
+
+        # Place the offset at the split of the staircase that the fewest decisions contradict, because
+        # near its offset a comparator can decide against the sign of its input now and then
+        order = np.argsort(inputs)
+        ordered = decisions[order] if decisions[-1] == (stair_step > 0) else ~decisions[order]
+        wrong = [int(np.sum(ordered[:split])) + int(np.sum(~ordered[split:])) for split in range(1, cycles)]
+        fewest = min(wrong)
+        if fewest > 2:
+            raise BlockRunError(f"comparator {k}: {fewest} decisions contradict every split of the staircase")
+        splits = [split for split in range(1, cycles) if wrong[split - 1] == fewest]
+        offset = float(np.mean([0.5 * (inputs[order][split - 1] + inputs[order][split]) for split in splits]))
+        if fewest:
+            log(f"comparator {k}: {fewest} decisions against the sign of the input about its offset")
 
         # Keep the decision delay against the input beyond the offset
         found = []
