@@ -24,7 +24,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 # Comparator staircases (uA): a coarse pass over the whole range, then a fine pass about each
 # comparator's coarse offset
 COARSE_STAIR = {"settle": 1, "cycles": 13, "stair_low": -3.0, "stair_step": 0.5}
-FINE_STAIR = {"settle": 1, "cycles": 20, "stair_low": -0.285, "stair_step": 0.03}
+FINE_STAIR = {"settle": 1, "cycles": 21, "stair_low": -0.45, "stair_step": 0.045}
 
 # crossings closer than this to a sweep end are not trusted
 SWEEP_MARGIN = 0.005

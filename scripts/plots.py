@@ -35,8 +35,9 @@ def log(text):
 def block_run(corner, seed_count):
     """Runs model_sndr at one corner through the sign-off and returns its first sample's folder."""
     log(f"model_sndr block runs at {corner}, {seed_count} seeds")
+    # The sign-off command exits non-zero when the row is missed, which still leaves the parameters
     subprocess.run(["signoff", "sim", CONFIG, "model_sndr", "--corner", corner, "--samples", str(seed_count),
-                    "-j", str(seed_count)], cwd=ROOT, check=True)
+                    "-j", str(seed_count)], cwd=ROOT)
     folder = os.path.join(RUNS, f"{corner}_sample_1")
     if not os.path.isfile(os.path.join(folder, "orrfoldsense.params")):
         sys.exit(f"plots: no parameter file in {folder}")
