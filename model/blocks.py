@@ -23,8 +23,8 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 # Comparator staircases (uA): a coarse pass over the whole range, then a fine pass about each
 # comparator's coarse offset
-COARSE_STAIR = {"settle": 1, "cycles": 13, "stair_low": -3.0, "stair_step": 0.5}
-FINE_STAIR = {"settle": 1, "cycles": 21, "stair_low": -0.45, "stair_step": 0.045}
+COARSE_STAIR = {"settle": 3, "cycles": 13, "stair_low": -3.0, "stair_step": 0.5}
+FINE_STAIR = {"settle": 3, "cycles": 21, "stair_low": -0.45, "stair_step": 0.045}
 
 # crossings closer than this to a sweep end are not trusted
 SWEEP_MARGIN = 0.005
@@ -256,14 +256,18 @@ def comparator_figures(path, vdd, settle, cycles, stair_low, stair_step, centres
         inputs = (stair + centres[k]) * 1e-6
         decisions = np.array([value_at(time, columns[f"v(out{k})"], instant + 0.45 * period) > 0.5 * vdd
                               for instant in strobes])
-        if decisions[0] == decisions[-1]:
+        # Take the polarity from the outer thirds of the staircase, which lie well clear of the offset
+        third = max(1, cycles // 3)
+        low_share = float(np.mean(decisions[np.argsort(inputs)][:third]))
+        high_share = float(np.mean(decisions[np.argsort(inputs)][-third:]))
+        if abs(high_share - low_share) < 0.5:
             raise BlockRunError(f"comparator {k} does not flip within the staircase")
-        polarities.append(1.0 if decisions[-1] == (stair_step > 0) else -1.0)
+        polarities.append(1.0 if high_share > low_share else -1.0)
 
         # Place the offset at the split of the staircase that the fewest decisions contradict, because
         # near its offset a comparator can decide against the sign of its input now and then
         order = np.argsort(inputs)
-        ordered = decisions[order] if decisions[-1] == (stair_step > 0) else ~decisions[order]
+        ordered = decisions[order] if polarities[-1] > 0 else ~decisions[order]
         wrong = [int(np.sum(ordered[:split])) + int(np.sum(~ordered[split:])) for split in range(1, cycles)]
         fewest = min(wrong)
         if fewest > 2:
