@@ -24,16 +24,51 @@ module encoder (
                      | (ring[(k + 31) % 32] & ring[(k + 1) % 32]);
     end
 
-    // Locate the end of the run of ones (the position inside a 32-LSB cycle)
-    logic [31:0] edge_hot;
-    logic [4:0]  position;
+    // Find the run ends that have four zeros after them
+    logic [31:0] tailed;
     always_comb begin
         for (int k = 0; k < 32; k++)
-            edge_hot[k] = clean[k] & ~clean[(k + 1) % 32];
-        position = '0;
-        for (int k = 0; k < 32; k++)
-            if (edge_hot[k])
-                position = position | k[4:0];
+            tailed[k] = clean[k] & ~clean[(k + 1) % 32] & ~clean[(k + 2) % 32] & ~clean[(k + 3) % 32]
+                      & ~clean[(k + 4) % 32];
+    end
+
+    // Keep an end only if no other such end lies 5 to 12 positions before it
+    // A double or triple bubble leaves a second end up to 12 positions after the true one, its own or
+    // that of the short run it mirrors into the other half of the ring, so looking back round the ring
+    // keeps one end for up to three wrong comparators. Where every end has another behind it, the
+    // look back stops at position 0 and so keeps the lowest.
+    logic [31:0] leading;
+    logic [31:0] lowest;
+    always_comb begin
+        for (int k = 0; k < 32; k++) begin
+            logic round;
+            logic below;
+            round = 1'b0;
+            below = 1'b0;
+            for (int steps = 5; steps <= 12; steps++) begin
+                round = round | tailed[(k + 32 - steps) % 32];
+                if (k >= steps)
+                    below = below | tailed[k - steps];
+            end
+            leading[k] = tailed[k] & ~round;
+            lowest[k]  = tailed[k] & ~below;
+        end
+    end
+
+    // Encode the leading end, or else the lowest
+    logic [4:0] leading_position;
+    logic [4:0] lowest_position;
+    logic [4:0] position;
+    always_comb begin
+        leading_position = '0;
+        lowest_position = '0;
+        for (int k = 0; k < 32; k++) begin
+            if (leading[k])
+                leading_position = leading_position | 5'(k);
+            if (lowest[k])
+                lowest_position = lowest_position | 5'(k);
+        end
+        position = |leading ? leading_position : lowest_position;
     end
 
     // Count the coarse thermometer
