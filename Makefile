@@ -10,7 +10,7 @@ RTL := rtl/encoder.sv
 COSIM := rtl/encoder_cosim.sv
 MODEL := model/orrfoldsense_model.sv model/model_tb.sv
 
-.PHONY: all build test demo signoff budget crossed speed-change layout layout-plot plots encoder-flow clean
+.PHONY: all build test demo signoff budget crossed speed-change layout layout-plot plots encoder-flow encoder-sim clean
 
 all: build
 
@@ -44,6 +44,10 @@ build/encoder_tb.vvp: $(RTL) tests/encoder_tb.sv
 test: build build/encoder_tb.vvp
 	vvp -n build/encoder_tb.vvp
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# Run the encoder bench around the model under Icarus Verilog and Verilator
+encoder-sim:
+	$(PYTHON) benches/encoder_sim.py
 
 # Convert static inputs at the typical corner and print the codes
 demo: build
