@@ -84,12 +84,16 @@ module model_tb;
     end
 
     // Drive the input
+    // Copy the time into a real first, because Verilator truncates $realtime to whole time units
+    // inside an expression
     always begin : drive
+        real now;
         #0.05;
+        now = $realtime;
         if (pwl_count > 0)
-            vin = pwl_at($realtime);
+            vin = pwl_at(now);
         else
-            vin = centre + amplitude * $sin(2.0 * 3.14159265358979 * sine_mhz * 1.0e-3 * $realtime);
+            vin = centre + amplitude * $sin(2.0 * 3.14159265358979 * sine_mhz * 1.0e-3 * now);
     end
 
     // Run the clock and lift reset after two periods
