@@ -92,14 +92,19 @@ def transistor_codes(folder):
     vdd = codes_post.setup_number(setup, "vdd")
     period = codes_post.setup_number(setup, "period")
     edges = codes_post.rising_edges(time, signals["clk"], 0.5 * vdd)
-    latency = 0.0
+    latency, all_seen = 0.0, True
     for edge, code in zip(codes_post.setup_list(setup, "marker_edges"), codes_post.setup_list(setup, "marker_codes")):
         cycles, seen = codes_post.measure_latency(time, signals, edges, edge, code,
                                                   codes_post.setup_number(setup, "marker_tolerance", int),
                                                   period, vdd, 4)
-        if not seen:
-            raise AgreeError(f"the transistor word never reads the marker code {code}")
         latency = max(latency, cycles)
+        all_seen = all_seen and seen
+
+    # Read a ramp whose markers never appear one register stage late, as codes_post does, so that
+    # a converter that misreads them is still compared and not refused
+    if not all_seen:
+        latency = 1.2
+        print(f"model_agree: a marker code was never read; the ramp is read {latency} cycles after each edge")
     first = codes_post.setup_number(setup, "ramp_first_edge", int)
     count = codes_post.setup_number(setup, "ramp_samples", int)
     return first, codes_post.sample_codes(time, signals, edges, first, count, latency, period, vdd)
@@ -120,19 +125,23 @@ def main():
         vdd = float(model_sndr.environment("SIGNOFF_VDD"))
         corner = model_sndr.environment("SIGNOFF_CORNER")
 
-        # Model parameters from the block runs
-        values = blocks.block_runs(os.path.join(folder, "blocks"), header, netlist, vdd)
-        parameter_file = os.path.join(folder, "orrfoldsense.params")
-        params.write(parameter_file, values, [f"Block runs at {corner}, no mismatch"])
-
-        # Transistor ramp, the ramp_fast deck with its includes inlined
+        # Start the transistor ramp, the ramp_fast deck with its includes inlined, and run the model's
+        # block runs beside it, two single-threaded simulations at once
         lines = inline(RAMP_DECK)
         period = blocks.PERIOD
         points = ramp_input(lines, period)
         shutil.copy(os.path.join(ROOT, "build", "encoder.vvp"), os.path.join(folder, "encoder.vvp"))
         body = [line.replace("$ROOT/build/encoder.vvp", "./encoder.vvp") for line in lines[1:]]
         text = "\n".join([lines[0], f".include {header}", f".include {netlist}", blocks.OPTIONS] + body) + "\n"
-        blocks.run_deck(folder, "ramp", text)
+        ramp = blocks.start_deck(folder, "ramp", text)
+        try:
+            values = blocks.block_runs(os.path.join(folder, "blocks"), header, netlist, vdd)
+        except BaseException:
+            ramp.kill()
+            raise
+        parameter_file = os.path.join(folder, "orrfoldsense.params")
+        params.write(parameter_file, values, [f"Block runs at {corner}, no mismatch"])
+        blocks.finish_deck(folder, "ramp", ramp)
         first, transistor = transistor_codes(folder)
 
         # Model ramp with the same input

@@ -225,7 +225,9 @@ step limits). The findings and what was done:
      - high
      - ``core_dc`` sweeps by a slow transient up and back (40 s a run in place of 7 minutes), the
        converter transients settle for fewer idle cycles with a bounded step, and every run prints its
-       own CPU seconds as ``cpu_s``.
+       own CPU seconds as ``cpu_s``. With the model's block runs, model_agree and the four faults the
+       run is about 400 CPU minutes again and took 85 minutes on 8 cores, over the 75 allowed; the
+       model's block runs (112 CPU minutes) are the next place to save.
      - The CI run and the bench table in ``README.md``.
    * - R7
      - The encoder ORs the indices of every run end, so two run ends read far off.
@@ -262,8 +264,12 @@ Review of the revised plan
      - A 0.10 LSB network at gm/Id 10 settles with 5 ns at typical, a developed fraction of 0.54.
      - high
      - Units of 0.95 um2 at gm/Id about 9 and It = 90 uA: the diode node settles with 1.95 ns at typical
-       and 2.64 ns at slow_hot, a developed fraction of 0.85 there.
-     - ``doc/budget.md``; ``crossing_error`` and ``correction_factor``.
+       and 2.64 ns at slow_hot, a developed fraction of 0.85 there by hand. The model's clocked sweep
+       measures the share of the DC slope present at the strobe on the extracted core: about 0.6 at
+       typical and 0.45 to 0.5 at slow_hot, well short of 0.85, so comparator offsets weigh about twice
+       as much as planned (doc/attempts/model_sndr.md).
+     - ``doc/budget.md``; ``crossing_error`` and ``correction_factor``; ``model_sndr`` prints
+       ``developed_fraction``.
    * - P2
      - The budget's own targets give 0.85 to 0.92 LSB worst, so a pairs-only run cannot show the row out
        of reach.

@@ -55,8 +55,8 @@ def deck_text(template, header, netlist, parameters, includes=()):
     return "\n".join(head + lines[1:]) + "\n"
 
 
-def run_deck(folder, name, text):
-    """Runs one ngspice deck in its own folder; a non-zero exit or an error line fails."""
+def start_deck(folder, name, text):
+    """Starts one ngspice deck in its own folder and returns the running process."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("\n".join(SPICEINIT) + "\n")
@@ -66,16 +66,26 @@ def run_deck(folder, name, text):
     log(f"running {name}")
     environment = dict(os.environ, ROOT=ROOT)
     with open(os.path.join(folder, f"{name}.log"), "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+        return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, env=environment)
+
+
+def finish_deck(folder, name, process):
+    """Waits for a deck; a non-zero exit or an error line fails."""
+    code = process.wait()
     with open(os.path.join(folder, f"{name}.log")) as handle:
         text = handle.read()
-    if result.returncode != 0:
-        raise BlockRunError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
+    if code != 0:
+        raise BlockRunError(f"ngspice failed on {name} (exit {code}), see {name}.log")
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "simulation(s) aborted" in lowered:
             raise BlockRunError(f"{name}: {line.strip()}")
+
+
+def run_deck(folder, name, text):
+    """Runs one ngspice deck in its own folder."""
+    finish_deck(folder, name, start_deck(folder, name, text))
 
 
 def read_table(path, wanted):

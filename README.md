@@ -27,9 +27,7 @@ VREFT, VREFB -> ladder -> folder and coarse taps     IREF, SPEED -> bias     CLK
 
 ## Results
 
-The core in every converter bench and in core_dc is the extracted layout (capacitance only, fingers joined again); every other block is its schematic. The figures come from the `.ci/run` on a clean clone of commit 708dcf2 (`signoff run signoff/orrfoldsense.toml`) unless a line names another run; `signoff sim` runs name their bench and corner. The locked corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C), slow_hot (ss, 1.62 V, 100 C, high R and C) and fast_cold (ff, 1.98 V, -20 C, low R and C); core_dc runs 20 fixed mismatch seeds at typical. The encoder runs as RTL in `d_cosim`, so no figure counts its supply current. A row marked unmet is listed in `signoff/pending` with its reason. The crossed corners, run once outside CI, are in [doc/crossed_corners.md](doc/crossed_corners.md).
-
-After a change of SPEED the bias settles slowly, because the common-mode source gates and NBT carry tens of picofarads. One transient at typical (schematic, an earlier `mode_current` deck run with `signoff sim`, before It was raised to 90 uA) read 2.26 mA 0.64 us to 0.96 us after a change to slow mode and 1.43 mA 1.28 us to 1.6 us after it, against 1.10 mA settled: a time constant of about 0.5 us, so about 3 us to settle within 1 % by extrapolation, not by a run. `mode_current` therefore simulates each mode from its own operating point.
+The core in every converter bench, in core_dc and in the model's block runs is the extracted layout (capacitance only, fingers joined again); every other block is its schematic. The figures come from the `.ci/run` on a clean clone of commit 515ff2a (`signoff run signoff/orrfoldsense.toml`) unless a line names another run; `signoff sim` runs name their bench and corner. The locked corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C), slow_hot (ss, 1.62 V, 100 C, high R and C) and fast_cold (ff, 1.98 V, -20 C, low R and C); core_dc runs 20 fixed mismatch seeds at typical and model_sndr seeds 1 to 5 at every corner. The encoder runs as RTL in `d_cosim`, so no figure counts its supply current. A row marked unmet is listed in `signoff/pending` with its reason. The crossed corners, run once outside CI, are in [doc/crossed_corners.md](doc/crossed_corners.md), and doc/datasheet.md gives the converter's figures for its user.
 
 ### Rows of the specification
 
@@ -47,18 +45,25 @@ After a change of SPEED the bias settles slowly, because the common-mode source 
 | slow_monotonic | `ramp_slow.nonmonotonic_steps` | at most 0 | 0 | 0 at every corner | extracted core | met |
 | slow_current_ratio | `mode_current.current_ratio` | at most 0.40 | 0.2578 | 0.2598 at slow_hot | extracted core | met |
 | th_settling | `th_settle.tau_ns` | at most 0.5 ns | 0.3497 | 0.4397 at slow_cold | schematic track-and-hold, extracted core load | met |
+| model_sndr | `model_sndr.sndr_db` | at least 32 dB | 30.43 to 32.63 over seeds 1 to 5 | 24.39 at slow_hot (seed 3); seed 2 gave no value at slow_hot and fast_cold | model, block runs of the extracted core | unmet |
+| model_matches | `model_agree.matching_codes` | at least 124 | 119 | typical only | model against the extracted core | unmet |
+| model_difference | `model_agree.max_code_difference` | at most 1 | 1 | typical only | model against the extracted core | met |
+| encoder_failures | `encoder_sim.failures` | at most 0 | 0 | one run | model with ideal parameters, Icarus Verilog | met |
+| encoder_reset_unknowns | `encoder_sim.reset_unknowns` | at most 0 | 0 | one run | Icarus Verilog | met |
+| encoder_verilator_failures | `encoder_sim.verilator_failures` | at most 0 | 0 | one run | Verilator | met |
+| encoder_setup_slack | `encoder_flow.setup_slack_ns` | at least 0 ns | -1.0815 | slow library corner | routed encoder, OpenRCX | unmet |
+| encoder_hold_slack | `encoder_flow.hold_slack_ns` | at least 0 ns | 0.4327 | fast library corner | routed encoder, OpenRCX | met |
+| encoder_route_violations | `encoder_flow.route_violations` | at most 0 | 0 | one run | routed encoder | met |
 | stretch_150_missing_codes | `ramp_150.missing_codes` | at most 0 (stretch) | 0 | typical only | extracted core | met |
 | stretch_150_monotonic | `ramp_150.nonmonotonic_steps` | at most 0 (stretch) | 0 | typical only | extracted core | met |
 | stretch_correction_factor | `core_dc.correction_factor` | at least 1.4 (stretch) | 1.221, mean of 20 seeds | 0.9639 to 1.675 a seed | extracted core | unmet |
-| model_sndr, model_matches, model_difference | the real-number model | | | | | not built |
-| encoder_failures, encoder_reset_unknowns, encoder_verilator_failures | `encoder_sim` | | | | | not built |
-| encoder_setup_slack, encoder_hold_slack, encoder_route_violations | `encoder_flow` | | | | | not built |
 
 Project rows:
 
 | Row | Figure (bench) | Limit | Typical | Worst of the corners | Source | Status |
 |---|---|---|---|---|---|---|
 | step_memory | `step_memory.memory_lsb` | at most 0.25 LSB | 0.3426 | 1.508 at slow_hot | extracted core | unmet |
+| range_flags | `range_test.range_errors` | at most 0 | 6 of 9 samples | typical only | extracted core | unmet, a listed miss until the range comparators exist |
 | core_nominal (signoff/core.toml) | `core_dc.crossing_error_max_lsb`, no mismatch | at most 0.07 LSB | 0.1019 | 0.1357 at slow_hot | extracted core | unmet |
 
 Two figures outside the rows: fast-mode power is a row at typical only and reads 13.38 mW at fast_cold (1.98 V); in slow mode at slow_cold the latency marker is read only 3.03 cycles after its step (`ramp_slow.latency_cycles`, no row), the step memory of the quarter-current core.
@@ -67,15 +72,20 @@ Two figures outside the rows: fast-mode power is a row at typical only and reads
 
 | Bench | Figures |
 |---|---|
-| convert, typical | code_error_max 1 |
-| convert, fast_cold | code_error_max 1 |
-| convert, slow_cold | code_error_max 2 |
-| convert, slow_hot | code_error_max 1 |
+| convert, typical / fast_cold / slow_cold / slow_hot | code_error_max 1 / 1 / 2 / 1 |
 | core_dc (20 seeds at typical, least / mean / greatest) | correction_factor 0.9639 / 1.221 / 1.675, crossing_error_max_lsb 0.5471 / 0.8116 / 1.131, crossing_error_rms_lsb 0.1863 / 0.3309 / 0.5254, output_cm_off_ua 11.64 / 12.77 / 13.97, output_cm_on_ua 19.33 / 21.22 / 23.13, slope_min_ua_per_lsb 2.262 / 2.32 / 2.363, sweep_hysteresis_max_lsb 0.01632 / 0.01674 / 0.01739, systematic_error_max_lsb 0.1059 / 0.2495 / 0.4706 |
+| encoder_flow | setup_slack_ns -1.0815, hold_slack_ns 0.4327, route_violations 0 |
+| encoder_sim | failures 0, reset_unknowns 0, verilator_failures 0 (5,438 checks in each simulator) |
 | mode_current, typical | fast_current_ma 6.124, slow_current_ma 1.579, current_ratio 0.2578 |
 | mode_current, fast_cold | fast_current_ma 6.327, slow_current_ma 1.639, current_ratio 0.259 |
 | mode_current, slow_cold | fast_current_ma 5.549, slow_current_ma 1.418, current_ratio 0.2555 |
 | mode_current, slow_hot | fast_current_ma 5.932, slow_current_ma 1.541, current_ratio 0.2598 |
+| model_agree, typical | matching_codes 119, max_code_difference 1 |
+| model_sndr, typical, seeds 1 to 5 | sndr_db 32.63, 32.51, 31.16, 31.90, 30.43 |
+| model_sndr, slow_cold, seeds 1 to 5 | sndr_db 34.27, 33.84, 31.97, 33.10, 32.06 |
+| model_sndr, slow_hot, seeds 1 to 5 | sndr_db 29.16, no value (comparator 10 beyond the staircase), 24.39, 26.83, 25.57 |
+| model_sndr, fast_cold, seeds 1 to 5 | sndr_db 33.20, no value (comparator 10 beyond the staircase), 30.08, 31.43, 31.50 |
+| model_sndr, all 18 runs (least / mean / greatest) | developed_fraction 0.4346 / 0.5583 / 0.7312, memory_fraction -0.00827 / -0.00555 / -0.0034 |
 | ramp_150, typical | power_mw 12.36, supply_mw 11.71, references_mw 0.6212, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.19 |
 | ramp_fast, typical | power_mw 11.74, supply_mw 11.08, references_mw 0.6214, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.125 |
 | ramp_fast, fast_cold | power_mw 13.38, supply_mw 12.61, references_mw 0.7344, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.12 |
@@ -85,39 +95,57 @@ Two figures outside the rows: fast-mode power is a row at typical only and reads
 | ramp_slow, fast_cold | power_mw 4.091, supply_mw 3.317, references_mw 0.7346, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.03 |
 | ramp_slow, slow_cold | power_mw 2.938, supply_mw 2.343, references_mw 0.5624, missing_codes 0, nonmonotonic_steps 0, latency_cycles 3.03 |
 | ramp_slow, slow_hot | power_mw 3.104, supply_mw 2.541, references_mw 0.5307, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.035 |
+| range_test, typical | range_errors 6 (0.70 V reads 19, 1.40 V reads 47, no flag) |
 | step_memory, typical | memory_lsb 0.3426, held_error_lsb 0.3179, worst_step_from_lsb 63.5, worst_step_to_lsb 22.6, worst_step_held_lsb 0.2007, settled_drift_lsb 0.0129, slope_min_ua_per_lsb 1.275 |
 | step_memory, fast_cold | memory_lsb 0.1058, held_error_lsb 0.13, worst_step_from_lsb 0.5, worst_step_to_lsb 40.4, worst_step_held_lsb -0.0474, settled_drift_lsb 0.0039, slope_min_ua_per_lsb 2.166 |
 | step_memory, slow_cold | memory_lsb 1.395, held_error_lsb 0.3138, worst_step_from_lsb 63.5, worst_step_to_lsb 22.6, worst_step_held_lsb 0.1918, settled_drift_lsb 0.0682, slope_min_ua_per_lsb 1.316 |
 | step_memory, slow_hot | memory_lsb 1.508, held_error_lsb 0.4579, worst_step_from_lsb 63.5, worst_step_to_lsb 22.6, worst_step_held_lsb 0.1596, settled_drift_lsb 0.0079, slope_min_ua_per_lsb 0.5609 |
-| th_settle, typical | tau_ns 0.3497 |
-| th_settle, fast_cold | tau_ns 0.3032 |
-| th_settle, slow_cold | tau_ns 0.4397 |
-| th_settle, slow_hot | tau_ns 0.4236 |
+| th_settle, typical / fast_cold / slow_cold / slow_hot | tau_ns 0.3497 / 0.3032 / 0.4397 / 0.4236 |
 
 ### CPU time of each bench
 
-Each run prints its own CPU seconds (`cpu_s`, read from /proc by `benches/cpu_time.py`); each run is one single-threaded ngspice process.
+Each deck prints its own CPU seconds (`cpu_s`, read from /proc by `benches/cpu_time.py`); each command bench prints the CPU seconds of the simulations that it starts. Each ngspice run is one single-threaded process. The CI run ran eight runs at a time, so a run's CPU time is longer than on an idle machine.
 
 | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|
-| convert | 4 | 33.2 | 8.9 |
-| core_dc | 20 | 11.0 | 0.6 |
-| mode_current | 4 | 19.4 | 5.3 |
-| ramp_150 | 1 | 14.1 | 14.1 |
-| ramp_fast | 4 | 67.6 | 18.1 |
-| ramp_slow | 4 | 82.4 | 22.1 |
-| step_memory | 4 | 21.7 | 6.2 |
-| th_settle | 4 | 2.1 | 0.6 |
-| core_dc (signoff/core.toml) | 4 | 7.7 | 2.1 |
-| all benches above | | 259 | |
+| model_sndr | 20 (18 gave a value) | 111.8 | 7.3 |
+| ramp_slow | 4 | 85.5 | 22.3 |
+| ramp_fast | 4 | 62.7 | 16.8 |
+| convert | 4 | 31.0 | 8.3 |
+| step_memory | 4 | 25.1 | 6.5 |
+| model_agree | 1 | 21.0 | 21.0 |
+| mode_current | 4 | 19.3 | 5.6 |
+| ramp_150 | 1 | 16.6 | 16.6 |
+| core_dc | 20 | 9.8 | 0.6 |
+| range_test | 1 | 3.1 | 3.1 |
+| th_settle | 4 | 2.5 | 0.7 |
+| encoder_flow, encoder_sim | 1 each | about 2 and 1 (separate runs of the scripts; they print no cpu_s) | |
+| core_dc (signoff/core.toml) | 4 | about 8 | 2.1 |
+| all benches above | | about 400 | |
 
-The whole `.ci/run` on a clean clone of 708dcf2 took 2578 s (43 minutes) on 8 cores and exited 0: build and `make test` about 1 minute, `signoff run signoff/core.toml` 201 s (SIGNOFF OPEN, core_nominal pending), `signoff run signoff/orrfoldsense.toml` 2309 s (SIGNOFF OPEN, 10 of 22 rows met and every other one in `signoff/pending`). The planted faults rerun th_settle at four corners and LVS, which the table does not count. Later commits change only this file, `doc/` and the reasons in `signoff/pending`.
+The whole `.ci/run` on a clean clone of 515ff2a took 5106 s (85 minutes) on 8 cores, over the 75 minutes that the project allows: build and `make test` about 2 minutes, `signoff run signoff/core.toml` 197 s (SIGNOFF OPEN, core_nominal pending), `signoff run signoff/orrfoldsense.toml` 4812 s, of which 3641 s for the benches and 1170 s for the planted faults. It ended SIGNOFF FAIL on one fault: under the swapped coarse comparator, model_agree refused a ramp whose latency markers never read and gave no value, which does not count as a catch. model_agree now reads such a ramp one register stage late, as codes_post does, and runs the model's block runs beside its transistor ramp (14 minutes in place of 21 at typical, `signoff sim signoff/orrfoldsense.toml model_agree --corner typical`, the same 119 and 1). `signoff run signoff/orrfoldsense.toml --only faults` on the commit that lands gives the fault check below; the whole `.ci/run` was not repeated on it. With model_agree and its fault at 14 minutes each the run is estimated at about 75 minutes; the model's block runs (112 CPU minutes over 20 runs) are the next place to save.
+
+FAULTS_ONLY
 
 ## Layout of the core
 
 `layout/core.tcl` draws the core (the four folders, the network and the decoupling arrays on NBT and PCAS) in Magic from the kit's device generators and draws every wire itself. Each input pair is ABBA on shared diffusion with its source node in the middle of each half; the tails, the balance half tails and the common-mode sources are interdigitated; each network mirror is an array around its diode, with every branch's units dealt into four quarters mirrored about the diode halves and dummies at the array ends. `make layout` writes build/layout/core.gds (never committed) and `make layout-plot` the picture below; `make build` also extracts the core through `signoff extract signoff/core.toml core` (capacitance only) and joins the fingers that Magic extracts one by one again (`layout/merge_fingers.py`) into build/layout/core_merged.spice, which every bench of signoff/orrfoldsense.toml runs in place of the core's schematic. signoff/core.toml signs the core off alone: DRC, LVS, extraction and the row core_nominal. The drawn core measures about 0.30 mm2 (figure core.area_um2 of the CI run of `signoff run signoff/core.toml`, from the layout).
 
 ![Core layout](doc/core_layout.png)
+
+## Model and encoder
+
+The real-number model (`model/orrfoldsense_model.sv`) wraps the encoder RTL and runs under Icarus Verilog and Verilator; doc/datasheet.md (section Model) lists its ports and parameter file. `model/blocks.py` makes the parameters from block runs of the extracted core and the schematic blocks at the corner and seed under test: a DC core sweep for the comparators' input level, a clocked sweep of the track-and-hold and core at 1.5 LSB an edge for the crossings and slopes at the strobe and the hold step, six full-scale steps for the memory, two comparator staircases for the offsets and delays (each input loaded with its core output net's extracted wiring), and the track-and-hold settling run for the tracking time constant. `model_sndr` runs them and then the model at 23 MHz, -0.5 dBFS, 4096 coherent samples; `model_agree` runs them at typical beside the ramp_fast deck and compares the 128 ramp codes.
+
+`encoder_sim` checks the model with ideal parameters and a second encoder instance under both simulators: reset, every code centre, the flagged ranges, a ramp, a sine, codes with two and three run ends, and coarse thresholds moved by up to 7 LSB. `encoder_flow` (`scripts/encoder_flow.sh`) runs the kit's OpenROAD flow on the encoder for sky130_fd_sc_hd at 100 MHz and times the routed block with OpenRCX parasitics at two corners with a 5 % derate (0.95 early, 1.05 late).
+
+| Flow setting | Value |
+|---|---|
+| slow corner | sky130_fd_sc_hd__ss_n40C_1v60 (colder is slower at this supply; it covers 1.62 V and -20 C) |
+| fast corner | sky130_fd_sc_hd__ff_n40C_1v95 (the kit has no fast library above 1.95 V) |
+| input delay | 7 ns after the rising edge of CLK for the comparator word, so the logic before the register has 3 ns |
+| die | 55.4 um x 55.4 um, 53 % of the core used |
+| cells | 212 (8 flip-flops) with the OR encoder; the single-end encoder is larger |
 
 ## Pins
 
@@ -159,6 +187,7 @@ The project needs these tools on the machine:
 | `make demo` | converts sixteen static inputs at the typical corner and prints the codes |
 | `make plots` | runs model_sndr at typical and slow_hot and draws the model's DNL, INL and SNDR curves and the ramp of the last model_agree run into doc/ (outside CI) |
 | `make encoder-flow` | places and routes the encoder and prints its slack and routing violations |
+| `make encoder-sim` | runs the encoder bench around the model under Icarus Verilog and Verilator |
 | `make speed-change` | converts a static input through a change of SPEED each way at typical and prints the settling times (outside CI, about 50 CPU minutes) |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what is missing, builds from source, runs `make test` and `signoff run` on every configuration, and prints `signoff/pending` |

@@ -21,21 +21,58 @@ Every figure below names the run that made it and says whether it comes from the
 
 ## Operating modes
 
-MODES_TABLE
+| Mode | SPEED | Sample rate | VDD current, typical | Power, typical | Source |
+|---|---|---|---|---|---|
+| fast | 1 | 100 MS/s | 6.12 mA (`mode_current.fast_current_ma`) | 11.74 mW with references and IREF (`ramp_fast.power_mw`), 13.38 mW at fast_cold | extracted core |
+| slow | 0 | 25 MS/s | 1.58 mA (`mode_current.slow_current_ma`), 0.258 of fast mode | 3.56 mW (`ramp_slow.power_mw`) | extracted core |
 
-The bias lines carry tens of picofarads, so a change of SPEED takes time to settle. SPEED_SETTLING
+In slow mode every bias current is a quarter of its fast-mode value and the comparators' boost delay is about 1.9 ns longer; the ratio of the supply currents is 0.255 to 0.260 over the four corners (`mode_current.current_ratio`, limit 0.40). The model covers the fast mode only.
+
+The bias lines carry tens of picofarads, so a change of SPEED takes time to settle. One transient at typical with the extracted core (`make speed-change`, a static input at the centre of code 37) measured the following from the SPEED edge.
+
+| Change | Supply current within 2 % of its final value | Codes within one code of the input |
+|---|---|---|
+| fast to slow | 3.18 us (still falling 0.25 % over the last 400 ns, so about 3.3 us) | from the first sample |
+| slow to fast | 2.00 us (overshoots to 6.37 mA near 1.8 us) | after 1.25 us; the code reads 51 for about 120 samples before |
+
+Codes are therefore not valid for about 1.3 us after SPEED rises, and the current settles within about 3.3 us either way.
 
 ## Input range
 
-The code is k for 0.8 V + k LSB <= VIN < 0.8 V + (k + 1) LSB, with 1 LSB = 7.8125 mV. Below 0.8 V the code reads 0 with UNDER high, and above 1.3 V it reads 63 with OVER high. RANGE_TEXT
+The code is k for 0.8 V + k LSB <= VIN < 0.8 V + (k + 1) LSB, with 1 LSB = 7.8125 mV. Below 0.8 V the code reads 0 with UNDER high, and above 1.3 V it reads 63 with OVER high. Outside the span the three coarse comparators cannot tell a fold apart, so an input more than a few LSB outside aliases to an in-range code with no flag. At typical (`range_test` and single transistor runs with the extracted core) the flags hold from about 0.745 V to 1.35 V: 0.74 V and 0.745 V read 0 with UNDER, 1.35 V reads 63 with OVER, while 1.355 V and 1.36 V read 40 and 0.70 V reads 19. Beyond the span the network outputs can also sink more than the comparators' sources give, so the fine comparators may keep the previous code for several samples (0.50 V reads 0 with UNDER after a low input, 14 after 1.40 V). Keep the input within 0.745 V to 1.35 V; the corners were not run for this range.
 
 ## Timing
 
-The rising edge of CLK puts the track-and-hold into hold. The core settles while CLK is high, the comparators decide on the falling edge, and the encoder registers the word on the next rising edge. DOUT, UNDER and OVER for the sample taken at edge n are therefore valid from about 1.1 cycles after edge n until the next word replaces them. LATENCY_TEXT
+The rising edge of CLK puts the track-and-hold into hold. The core settles while CLK is high, the comparators decide on the falling edge, and the encoder registers the word on the next rising edge. DOUT, UNDER and OVER for the sample taken at edge n are therefore valid from about 1.1 cycles after edge n until the next word replaces them. The latency markers of `ramp_fast` read 1.125 cycles at typical and at most 1.135 cycles over the corners (limit 2); in slow mode the marker reads 1.035 cycles at typical and 3.03 cycles at slow_cold, because the quarter-current core still carries the previous input on the first sample after a full-scale step.
 
 ## Performance
 
-ROWS_TABLE
+Limits are those of the specification; a row that is unmet is listed in the project's `signoff/pending` with its reason and its recorded attempts.
+
+| Figure | Limit | Typical | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Missing codes, 128-sample ramp at 100 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
+| Code decreases on the ramp at 100 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
+| Latency, sampling edge to valid word | at most 2 cycles | 1.125 cycles | 1.135 at slow_hot | extracted core | met |
+| Power in fast mode, with references and IREF | at most 12 mW at typical | 11.74 mW | 13.38 mW at fast_cold (no limit there) | extracted core | met |
+| Largest code error for static inputs | at most 1 code | 1 | 2 at slow_cold | extracted core | met at typical, unmet at slow_cold |
+| Worst untrimmed crossing error, 20 seeds | at most 0.75 LSB | 0.55 to 1.13 LSB a seed | typical only | extracted core | unmet |
+| Correction factor of the averaging, mean of 20 seeds | at least 1.2 | 1.221 | typical only | extracted core | met |
+| Missing codes and code decreases at 25 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
+| Supply current at 25 MS/s over 100 MS/s | at most 0.40 | 0.258 | 0.260 at slow_hot | extracted core | met |
+| Track-and-hold settling time constant | at most 0.5 ns | 0.350 ns | 0.440 ns at slow_cold | schematic track-and-hold into the extracted core | met |
+| SNDR, 23 MHz at -0.5 dBFS, 100 MS/s, seeds 1 to 5 | at least 32 dB | 30.4 to 32.6 dB | 24.4 dB at slow_hot | model with mismatch | unmet |
+| Model codes equal to the transistors' on the ramp | at least 124 of 128 | 119 | typical only | model against the extracted core | unmet |
+| Largest code difference of the model on the ramp | at most 1 | 1 | typical only | model against the extracted core | met |
+| Encoder bench failures, reset unknowns, Verilator failures | 0 | 0, 0, 0 | one run | RTL | met |
+| Encoder setup slack at 100 MHz, 5 % derate | at least 0 ns | -1.08 ns | slow library corner | routed encoder | unmet |
+| Encoder hold slack, routing violations | at least 0 ns, 0 | 0.43 ns, 0 | fast library corner | routed encoder | met |
+| First conversion after a full-scale step against a settled one | at most 0.25 LSB (project) | 0.34 LSB | 1.51 LSB at slow_hot | extracted core | unmet |
+| Worst crossing error of the core with no mismatch | at most 0.07 LSB (project) | 0.102 LSB | 0.136 LSB at slow_hot | extracted core | unmet |
+| Samples at 0.70 V, 0.50 V and 1.40 V that miss the clamp and flag | 0 (project) | 6 of 9 | typical only | extracted core | unmet |
+| Ramp at 150 MS/s, missing codes and decreases (stretch) | 0 | 0, 0 | typical only | extracted core | met |
+
+The step error matters for fast inputs: a 23 MHz full-scale sine moves up to 46 LSB between samples, and at the slow corners the first sample after a full-scale step can read one or two codes toward the previous input. The model carries this as its memory term.
 
 ## Curves
 

@@ -171,3 +171,13 @@ Fix: none yet. The datasheet states that codes are invalid for 1.3 us after a ch
 
 Cause: the model's first comparator run fed every comparator through the same 40 fF, and its ramp differed from the transistor ramp on 16 to 20 of 128 samples at typical, always by one code, at transitions scattered over the outputs. The extracted core puts 80 fF to 190 fF of wiring on each output net, with up to 10 fF between the two nets of one output (S5 and S11), and the comparators integrate the 20 uA common-mode current onto those nodes, so unequal wiring is an offset of its own.
 Fix: the model's comparator run loads each comparator input with its own output net's extracted capacitance (read from the netlist under test). The imbalance itself stays in the layout; balancing the output routes is the layout fix.
+
+## Encoder missed setup at the slow corner
+
+Cause: the first place and route of the encoder missed setup by 0.89 ns at ss, 1.60 V, -40 C: ABC mapped against the typical library chose slow OR cells (one or4_4 took 1.5 ns), the adder map put a full adder on the coarse count (1.4 ns), and the flow buffered the ports with clock delay buffers of about 0.5 ns that its repair cannot swap.
+Fix: synthesis against the slow library with the cell families slower than 0.5 ns there left out, no adder map, buf_2 port buffers and ABC's area script (flow/encoder/config.mk): +0.65 ns with the OR encoder.
+
+## Fine position read far off with two run ends
+
+Cause: the encoder ORed the indices of every run end, so a code with ends at 15 and 16 read 31 (finding R7). A lowest-index priority in place of the OR read the mirror of a double bubble 16 positions away, because the unrolled ring holds the fine code and its complement.
+Fix: the encoder keeps the one run end followed by four zeros that has no other such end 5 to 12 positions behind it; every code with up to three wrong comparators reads within one position of a run end (encoder_sim). The rule costs about 1.7 ns of logic, and setup slack is now -1.08 ns at the slow corner (doc/attempts/encoder_setup_slack.md).
