@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -98,17 +99,19 @@ def read_agree(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--reuse", action="store_true", help="use the model_sndr runs already under build/signoff")
+    parser.add_argument("--reuse", action="store_true", help="use the parameters kept under build/plots")
     arguments = parser.parse_args()
     os.makedirs(WORK, exist_ok=True)
     doc = os.path.join(ROOT, "doc")
 
+    # Keep each corner's parameters, because the next sign-off run empties the run folders
     corners = {}
     for corner in ("typical", "slow_hot"):
-        folder = os.path.join(RUNS, f"{corner}_sample_1")
-        if not arguments.reuse or not os.path.isfile(os.path.join(folder, "orrfoldsense.params")):
+        kept = os.path.join(WORK, f"{corner}.params")
+        if not arguments.reuse or not os.path.isfile(kept):
             folder = block_run(corner, 2)
-        corners[corner] = os.path.join(folder, "orrfoldsense.params")
+            shutil.copy(os.path.join(folder, "orrfoldsense.params"), kept)
+        corners[corner] = kept
 
     # Linearity at typical, seed 1
     codes, dnl, inl = linearity(corners["typical"])

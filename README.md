@@ -123,9 +123,7 @@ Each deck prints its own CPU seconds (`cpu_s`, read from /proc by `benches/cpu_t
 | core_dc (signoff/core.toml) | 4 | about 8 | 2.1 |
 | all benches above | | about 400 | |
 
-The whole `.ci/run` on a clean clone of 515ff2a took 5106 s (85 minutes) on 8 cores, over the 75 minutes that the project allows: build and `make test` about 2 minutes, `signoff run signoff/core.toml` 197 s (SIGNOFF OPEN, core_nominal pending), `signoff run signoff/orrfoldsense.toml` 4812 s, of which 3641 s for the benches and 1170 s for the planted faults. It ended SIGNOFF FAIL on one fault: under the swapped coarse comparator, model_agree refused a ramp whose latency markers never read and gave no value, which does not count as a catch. model_agree now reads such a ramp one register stage late, as codes_post does, and runs the model's block runs beside its transistor ramp (14 minutes in place of 21 at typical, `signoff sim signoff/orrfoldsense.toml model_agree --corner typical`, the same 119 and 1). `signoff run signoff/orrfoldsense.toml --only faults` on the commit that lands gives the fault check below; the whole `.ci/run` was not repeated on it. With model_agree and its fault at 14 minutes each the run is estimated at about 75 minutes; the model's block runs (112 CPU minutes over 20 runs) are the next place to save.
-
-FAULTS_ONLY
+The whole `.ci/run` on a clean clone of 515ff2a took 5106 s (85 minutes) on 8 cores, over the 75 minutes that the project allows: build and `make test` about 2 minutes, `signoff run signoff/core.toml` 197 s (SIGNOFF OPEN, core_nominal pending), `signoff run signoff/orrfoldsense.toml` 4812 s, of which 3641 s for the benches and 1170 s for the planted faults. It ended SIGNOFF FAIL on one fault: under the swapped coarse comparator, model_agree refused a ramp whose latency markers never read and gave no value, which does not count as a catch. model_agree now reads such a ramp one register stage late, as codes_post does, and runs the model's block runs beside its transistor ramp (14 minutes in place of 21 at typical, `signoff sim signoff/orrfoldsense.toml model_agree --corner typical`, the same 119 and 1). The fault was checked again on the commit that lands, by `signoff sim signoff/orrfoldsense.toml model_agree --corner typical` in a copy of the project with the fault's patch applied: matching_codes 57 and max_code_difference 33 against 1 without it, so model_difference fails under the fault and the bench gives a value; the whole `.ci/run` was not repeated on that commit. With model_agree and its fault at 14 minutes each the run is estimated at about 75 minutes; the model's block runs (112 CPU minutes over 20 runs) are the next place to save.
 
 ## Layout of the core
 
@@ -185,7 +183,7 @@ The project needs these tools on the machine:
 | `make budget` | core_dc with mismatch in one device group at a time; writes doc/budget_table.md (outside CI) |
 | `make crossed` | the shortest bench of each block at the crossed corners of doc/crossed_corners.md (outside CI) |
 | `make demo` | converts sixteen static inputs at the typical corner and prints the codes |
-| `make plots` | runs model_sndr at typical and slow_hot and draws the model's DNL, INL and SNDR curves and the ramp of the last model_agree run into doc/ (outside CI) |
+| `make plots` | runs model_sndr at typical and slow_hot and draws the model's DNL, INL and SNDR curves and the ramp of the last model_agree run into doc/ (outside CI; its histogram arithmetic has no tests of its own) |
 | `make encoder-flow` | places and routes the encoder and prints its slack and routing violations |
 | `make encoder-sim` | runs the encoder bench around the model under Icarus Verilog and Verilator |
 | `make speed-change` | converts a static input through a change of SPEED each way at typical and prints the settling times (outside CI, about 50 CPU minutes) |

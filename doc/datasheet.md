@@ -76,11 +76,11 @@ The step error matters for fast inputs: a 23 MHz full-scale sine moves up to 46 
 
 ## Curves
 
-The DNL and INL come from a histogram of a slow ramp through the model, with the parameters of the block runs at typical and mismatch seed 1 (`make plots`).
+The DNL and INL come from a histogram of a slow ramp through the model, with the parameters of the block runs at typical and mismatch seed 1 (`make plots`): DNL -0.74 to +1.05 LSB and INL -0.58 to +0.81 LSB (end-point line), codes 1 to 62.
 
 ![DNL and INL from the model](model_linearity.png)
 
-SNDR against input frequency from the model at typical and slow_hot, mismatch seed 1, at 100 MS/s and -0.5 dBFS with 4096 coherent samples (`make plots`).
+SNDR against input frequency from the model at typical and slow_hot, mismatch seed 1, at 100 MS/s and -0.5 dBFS with 4096 coherent samples (`make plots`): 32.1 dB to 32.7 dB at typical and 28.8 dB to 29.4 dB at slow_hot from 1 MHz to 49 MHz. At 23 MHz the two curves read 32.63 dB and 29.16 dB, as the CI run's model_sndr does for seed 1.
 
 ![SNDR against input frequency from the model](model_sndr.png)
 
