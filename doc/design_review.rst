@@ -36,7 +36,8 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
        code 61 goes missing at slow_hot.
      - high
      - Pairs sized for the 100 C slope; slow_hot is a corner of every converter testbench.
-     - ``ramp_fast``, ``ramp_slow``, ``convert`` at slow_hot; ``model_sndr`` once the model exists.
+     - ``ramp_fast``, ``ramp_slow``, ``convert`` at slow_hot; ``model_sndr`` at slow_hot (24.4 to 29.2 dB
+       over seeds 1, 3, 4 and 5 against 32, pending, doc/attempts/model_sndr.md).
    * - 4
      - The averaging gain of 1.33 to 1.45 holds only on the 16 crossings of S(4i); on the 48 interpolated
        crossings it is about 1.2, and the worst of 20 x 64 crossings is 3.3 to 3.9 sigma.
@@ -111,7 +112,8 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
      - The encoder runs in ``d_cosim``, not as transistors; the CPU time of each testbench is recorded.
        With about 1,100 devices a fast ramp takes 21 to 25 minutes a corner and a slow ramp 27 to 31, more
        than estimated; the transient runs with ``xtrtol=7``, because ngspice otherwise forces ``trtol=1``
-       with XSPICE devices and the run time doubles. The whole sign-off run takes 66 minutes on 8 cores.
+       with XSPICE devices and the run time doubles. The sign-off run took 66 minutes on 8 cores then; with the
+       model benches and the four faults the whole ``.ci/run`` took 85 minutes (see R6).
      - The CI run and the bench times in ``README.md``.
 
 Second review
@@ -246,7 +248,7 @@ step limits). The findings and what was done:
      - It at 90 uA gave 1.34 uA/LSB at slow_hot and 2.39 at typical (``core_dc.slope_min_ua_per_lsb``);
        the budget is run at slow_hot as well. It is now 84 uA, which the 12 mW row leaves with the
        cascode floor and the 1.6 kohm ladder.
-     - ``make budget`` at slow_hot; ``model_sndr`` once the model exists.
+     - ``make budget`` at slow_hot; ``model_sndr`` at slow_hot (pending, doc/attempts/model_sndr.md).
 
 Review of the revised plan
 --------------------------

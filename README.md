@@ -142,8 +142,8 @@ The real-number model (`model/orrfoldsense_model.sv`) wraps the encoder RTL and 
 | slow corner | sky130_fd_sc_hd__ss_n40C_1v60 (colder is slower at this supply; it covers 1.62 V and -20 C) |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 (the kit has no fast library above 1.95 V) |
 | input delay | 7 ns after the rising edge of CLK for the comparator word, so the logic before the register has 3 ns |
-| die | 55.4 um x 55.4 um, 53 % of the core used |
-| cells | 212 (8 flip-flops) with the OR encoder; the single-end encoder is larger |
+| die | 55.4 um x 55.4 um, 53 % of the core used (a run of `scripts/encoder_flow.sh` on the OR encoder before the single-end encoder; not read again for the encoder that lands) |
+| cells | 212 (8 flip-flops) in that same run |
 
 ## Pins
 
