@@ -215,7 +215,8 @@ step limits). The findings and what was done:
        LSB at slow_cold and 1.50 at slow_hot on the extracted core, from 3.24 and 3.48 with the
        first equalizers; the rest sits in the hold-phase development of the folders and the network
        (doc/attempts/step_memory.md).
-     - ``step_memory`` at every corner (pending), ``convert`` (first sample after each step).
+     - ``step_memory`` at every corner (pending), ``convert`` (first sample after each step); the
+       model's memory term, measured by its clocked sweep (``model_sndr`` prints ``memory_fraction``).
    * - R5
      - NBT moved 1.4 mV after a step and recovered over more than five cycles.
      - medium
