@@ -22,7 +22,9 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
              f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
 
 # Comparator staircases (uA): a coarse pass over the whole range, then a fine pass about each
-# comparator's coarse offset
+# comparator's coarse offset. A comparator that does not flip within the coarse pass sends every
+# comparator through a wide pass first, about whose offsets the coarse pass is run again.
+WIDE_STAIR = {"settle": 3, "cycles": 13, "stair_low": -9.0, "stair_step": 1.5}
 COARSE_STAIR = {"settle": 3, "cycles": 13, "stair_low": -3.0, "stair_step": 0.5}
 FINE_STAIR = {"settle": 3, "cycles": 21, "stair_low": -0.45, "stair_step": 0.045}
 
@@ -32,6 +34,10 @@ HYSTERESIS_LSB = 0.1
 
 
 class BlockRunError(Exception):
+    pass
+
+
+class NoFlipError(BlockRunError):
     pass
 
 
@@ -271,7 +277,7 @@ def comparator_figures(path, vdd, settle, cycles, stair_low, stair_step, centres
         low_share = float(np.mean(decisions[np.argsort(inputs)][:third]))
         high_share = float(np.mean(decisions[np.argsort(inputs)][-third:]))
         if abs(high_share - low_share) < 0.5:
-            raise BlockRunError(f"comparator {k} does not flip within the staircase")
+            raise NoFlipError(f"comparator {k} does not flip within the staircase")
         polarities.append(1.0 if high_share > low_share else -1.0)
 
         # Place the offset at the split of the staircase that the fewest decisions contradict, because
@@ -493,20 +499,28 @@ def block_runs(folder, header, netlist, vdd):
     # Find each comparator's offset coarsely, then finely about it, with the core's output wiring
     wiring = output_wiring(netlist)
     log("core output wiring (fF): " + " ".join(f"{value * 1e15:.0f}" for value in wiring.values()))
-    comparators = None
-    centres = [0.0] * 19
-    points = [[] for _ in range(19)]
-    for name, stair in (("comparators_coarse", COARSE_STAIR), ("comparators_fine", FINE_STAIR)):
+    def staircase(name, stair, centres):
         settings = dict(stair, period=PERIOD)
         settings.update({f"icm{k}": f"{sweep['common'][k]:.6e}" for k in range(19)})
         settings.update({f"centre{k}": f"{centres[k]:.4f}" for k in range(19)})
         settings.update({f"cwire{net[1:]}": f"{value:.4e}" for net, value in wiring.items()})
         run_deck(folder, name, deck_text(os.path.join(benches, "model", "comparators.sp"), header, netlist, settings))
         os.replace(os.path.join(folder, "comparators.txt"), os.path.join(folder, f"{name}.txt"))
-        comparators = comparator_figures(os.path.join(folder, f"{name}.txt"), vdd, stair["settle"], stair["cycles"],
-                                         stair["stair_low"], stair["stair_step"], centres)
+        return comparator_figures(os.path.join(folder, f"{name}.txt"), vdd, stair["settle"], stair["cycles"],
+                                  stair["stair_low"], stair["stair_step"], centres)
+
+    centres = [0.0] * 19
+    try:
+        comparators = staircase("comparators_coarse", COARSE_STAIR, centres)
+    except NoFlipError as error:
+        log(f"{error}; widening the staircase")
+        comparators = staircase("comparators_wide", WIDE_STAIR, centres)
         centres = [offset * 1e6 for offset in comparators["offsets"]]
-        points = [old + new for old, new in zip(points, comparators["points"])]
+        comparators = staircase("comparators_coarse", COARSE_STAIR, centres)
+    points = comparators["points"]
+    centres = [offset * 1e6 for offset in comparators["offsets"]]
+    comparators = staircase("comparators_fine", FINE_STAIR, centres)
+    points = [old + new for old, new in zip(points, comparators["points"])]
     comparators["delays"] = [delay_fit(found) for found in points]
     log("comparator offsets (uA): " + " ".join(f"{value * 1e6:+.3f}" for value in comparators["offsets"]))
 

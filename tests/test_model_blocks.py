@@ -127,11 +127,11 @@ class ComparatorTest(unittest.TestCase):
             self.assertLessEqual(abs(read - true), 0.5 * STEP * 1e-6 + 1e-12)
 
     def test_offset_beyond_staircase(self):
-        print("blocks: a comparator that never flips fails")
+        print("blocks: a comparator that never flips fails, so that the staircase is widened")
         offsets = list(self.offsets)
         offsets[7] = 2.5e-6
         comparator_record(self.path, offsets)
-        with self.assertRaises(blocks.BlockRunError):
+        with self.assertRaises(blocks.NoFlipError):
             blocks.comparator_figures(self.path, VDD, SETTLE, CYCLES, LOW, STEP)
 
     def test_missing(self):
