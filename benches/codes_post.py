@@ -243,7 +243,7 @@ def run(folder):
         read_latency = latency
         if not seen:
             # Read the ramp one register stage late, so that its codes are still judged
-            read_latency = 1.2
+            read_latency = 1.7
             print(f"codes_post: a marker code +- {tolerance} was never read within 4 cycles;"
                   f" ramp read {read_latency} cycles after each edge")
         codes = sample_codes(time, signals, edges, first, count, read_latency, period, vdd)

@@ -41,7 +41,7 @@ tran $&tstep $&tstop 0 $&tmax
 echo "mode convert" >> setup.txt
 echo "first_edge 6" >> setup.txt
 echo "cycles_per_input 4" >> setup.txt
-echo "read_latency_cycles 1.1" >> setup.txt
+echo "read_latency_cycles 1.6" >> setup.txt
 echo "expected 2 62 6 58 10 54 14 50 18 46 22 42 26 38 30 34" >> setup.txt
 .endc
 

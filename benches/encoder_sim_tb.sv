@@ -238,7 +238,7 @@ module encoder_sim_tb;
         end
     end
 
-    // Note each model sample's input at its rising edge, and check its word a cycle and a half later
+    // Note each model sample's input at its rising edge, and check its word two cycles later
     int  section_now = NONE;
     int  sampled_section;
     real sampled_input;
@@ -252,16 +252,14 @@ module encoder_sim_tb;
         checked_input = 0.0;
     end
 
+    // The model registers its word on the falling edge, so the word is read on a rising edge
     always @(posedge clk) begin
+        if (checked_section != NONE)
+            check_sample(checked_section, checked_input);
         checked_section <= sampled_section;
         checked_input <= sampled_input;
         sampled_section <= section_now;
         sampled_input <= vin;
-    end
-
-    always @(negedge clk) begin
-        if (checked_section != NONE)
-            check_sample(checked_section, checked_input);
     end
 
     function automatic void check_sample(input int section, input real volts);

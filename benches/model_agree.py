@@ -103,7 +103,7 @@ def transistor_codes(folder):
     # Read a ramp whose markers never appear one register stage late, as codes_post does, so that
     # a converter that misreads them is still compared and not refused
     if not all_seen:
-        latency = 1.2
+        latency = 1.7
         print(f"model_agree: a marker code was never read; the ramp is read {latency} cycles after each edge")
     first = codes_post.setup_number(setup, "ramp_first_edge", int)
     count = codes_post.setup_number(setup, "ramp_samples", int)

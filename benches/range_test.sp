@@ -17,7 +17,7 @@ Vin vin_src 0 PWL(0 0.70
 
 .control
 save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(under) v(over) v(vdd)
-let tstop = 23.5 * $period
+let tstop = 24.5 * $period
 let tstep = $period / 10
 * The step limit defaults to tstep, which would force ten points a cycle.
 let tmax = $period / 20
@@ -31,7 +31,7 @@ echo "mode range" >> setup.txt
 echo "first_edge 1" >> setup.txt
 echo "cycles_per_input 7" >> setup.txt
 echo "settle_cycles 4" >> setup.txt
-echo "read_latency_cycles 1.1" >> setup.txt
+echo "read_latency_cycles 1.6" >> setup.txt
 echo "inputs_v 0.70 0.50 1.40" >> setup.txt
 echo "expected_codes 0 0 63" >> setup.txt
 echo "expected_under 1 1 0" >> setup.txt

@@ -105,12 +105,12 @@ def code_settling(samples, expected, tolerance):
 def read_samples(time, signals, edges, start, stop, vdd):
     """(sampling edge, code) of each sample taken after start and up to stop.
 
-    A sample's word is registered on the next edge and read midway to the one after, so the
-    read follows the clock through both periods."""
+    A sample's word is registered on the falling edge after the next rising edge and holds until
+    the falling edge after the one after, so it is read on that rising edge, whatever the period."""
     samples = []
     for index, edge in enumerate(edges):
         if start < edge <= stop and index + 2 < len(edges):
-            instant = 0.5 * (edges[index + 1] + edges[index + 2])
+            instant = edges[index + 2]
             samples.append((edge, word_at(time, signals, instant, vdd)[0]))
     return samples
 

@@ -236,7 +236,10 @@ step limits). The findings and what was done:
      - The encoder ORs the indices of every run end, so two run ends read far off.
      - medium
      - The encoder takes one run end, so a code with two run ends reads within one code of either.
-     - ``encoder_sim`` cases with two and three run ends, and ``tests/encoder_tb.sv`` in ``make test``.
+       That logic needs about 4 ns at the slow library corner, so the word is registered on the
+       falling edge of CLK, the next strobe, which leaves 8 ns for it and a latency of about 1.6 cycles.
+     - ``encoder_sim`` cases with two and three run ends, and ``tests/encoder_tb.sv`` in ``make test``;
+       ``encoder_flow.setup_slack_ns`` and ``ramp_fast.latency_cycles``.
    * - R8
      - The nominal core sweep at every corner had been run only on an earlier version of the cells.
      - medium

@@ -118,7 +118,7 @@ module model_tb;
         file = $fopen(out_name, "w");
         if (file == 0)
             $fatal(1, "model_tb: cannot write %s", out_name);
-        #(0.5 * period_ns + first * period_ns + 1.5 * period_ns);
+        #(0.5 * period_ns + first * period_ns + 2.0 * period_ns);
         for (int k = 0; k < samples; k++) begin
             $fdisplay(file, "%0d %0d %0d %0d", first + k, dout, under, over);
             #(period_ns);

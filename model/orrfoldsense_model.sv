@@ -270,9 +270,12 @@ module orrfoldsense_model #(
                 coarse[k] = coarse_decision[k];
     end
 
-    // Encode on the next rising edge
+    // Encode on the next falling edge, the strobe of the following sample
+    logic encoder_clock;
+    assign encoder_clock = ~clk;
+
     encoder encode (
-        .clk    (clk),
+        .clk    (encoder_clock),
         .rst_n  (rst_n),
         .fine   (fine),
         .coarse (coarse),

@@ -40,10 +40,11 @@ def fast_current(cycle):
 
 def write_run(folder, codes, slow_tau=8.0, speed_swapped=False, header=HEADER):
     """Writes a synthetic run. codes[k] is the word of the sample at the k-th clock edge; it
-    appears 1 ns after edge k + 1. The supply current is constant over each cycle apart from the
-    spike."""
+    appears 1 ns after the falling edge that follows edge k + 1. The supply current is constant
+    over each cycle apart from the spike."""
     edges = FAST_EDGES + SLOW_EDGES + LAST_EDGES
     periods = [10] * len(FAST_EDGES) + [40] * len(SLOW_EDGES) + [10] * len(LAST_EDGES)
+    appears = [edges[k + 1] + periods[k + 1] / 2 + 1 for k in range(len(edges) - 1)]
     bases = [6e-3] * len(FAST_EDGES) + [slow_current(j, slow_tau) for j in range(len(SLOW_EDGES))]
     bases += [fast_current(k) for k in range(len(LAST_EDGES))]
 
@@ -64,7 +65,7 @@ def write_run(folder, codes, slow_tau=8.0, speed_swapped=False, header=HEADER):
             into = t - edges[cycle]
             if 2 <= into <= 3:
                 current += 2e-3 * (1 - abs(into - 2.5) / 0.5)
-        shown = bisect.bisect_right(edges, t - 1) - 2
+        shown = bisect.bisect_right(appears, t) - 1
         word = codes[shown] if shown >= 0 else 0
         bits = [(word >> position) & 1 for position in range(6)] + [0, 0]
         values = [clk, speed, -current] + [VDD * bit for bit in bits]

@@ -51,7 +51,7 @@ The core in every converter bench, in core_dc and in the model's block runs is t
 | encoder_failures | `encoder_sim.failures` | at most 0 | 0 | one run | model with ideal parameters, Icarus Verilog | met |
 | encoder_reset_unknowns | `encoder_sim.reset_unknowns` | at most 0 | 0 | one run | Icarus Verilog | met |
 | encoder_verilator_failures | `encoder_sim.verilator_failures` | at most 0 | 0 | one run | Verilator | met |
-| encoder_setup_slack | `encoder_flow.setup_slack_ns` | at least 0 ns | -1.0815 | slow library corner | routed encoder, OpenRCX | unmet |
+| encoder_setup_slack | `encoder_flow.setup_slack_ns` | at least 0 ns | 2.5791 | slow library corner | routed encoder, OpenRCX | met |
 | encoder_hold_slack | `encoder_flow.hold_slack_ns` | at least 0 ns | 0.4327 | fast library corner | routed encoder, OpenRCX | met |
 | encoder_route_violations | `encoder_flow.route_violations` | at most 0 | 0 | one run | routed encoder | met |
 | stretch_150_missing_codes | `ramp_150.missing_codes` | at most 0 (stretch) | 0 | typical only | extracted core | met |
@@ -74,7 +74,7 @@ Two figures outside the rows: fast-mode power is a row at typical only and reads
 |---|---|
 | convert, typical / fast_cold / slow_cold / slow_hot | code_error_max 1 / 1 / 2 / 1 |
 | core_dc (20 seeds at typical, least / mean / greatest) | correction_factor 0.9639 / 1.221 / 1.675, crossing_error_max_lsb 0.5471 / 0.8116 / 1.131, crossing_error_rms_lsb 0.1863 / 0.3309 / 0.5254, output_cm_off_ua 11.64 / 12.77 / 13.97, output_cm_on_ua 19.33 / 21.22 / 23.13, slope_min_ua_per_lsb 2.262 / 2.32 / 2.363, sweep_hysteresis_max_lsb 0.01632 / 0.01674 / 0.01739, systematic_error_max_lsb 0.1059 / 0.2495 / 0.4706 |
-| encoder_flow | setup_slack_ns -1.0815, hold_slack_ns 0.4327, route_violations 0 |
+| encoder_flow | setup_slack_ns 2.5791, hold_slack_ns 0.4303, route_violations 0 |
 | encoder_sim | failures 0, reset_unknowns 0, verilator_failures 0 (5,438 checks in each simulator) |
 | mode_current, typical | fast_current_ma 6.124, slow_current_ma 1.579, current_ratio 0.2578 |
 | mode_current, fast_cold | fast_current_ma 6.327, slow_current_ma 1.639, current_ratio 0.259 |
@@ -141,7 +141,8 @@ The real-number model (`model/orrfoldsense_model.sv`) wraps the encoder RTL and 
 |---|---|
 | slow corner | sky130_fd_sc_hd__ss_n40C_1v60 (colder is slower at this supply; it covers 1.62 V and -20 C) |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 (the kit has no fast library above 1.95 V) |
-| input delay | 7 ns after the rising edge of CLK for the comparator word, so the logic before the register has 3 ns |
+| clock | ECLK, which rises on the falling edge of CLK (the strobe) |
+| input delay | 3.5 ns at most and 0.6 ns at least after ECLK for the comparator word, so the logic before the register has 6.5 ns |
 | die | 55.4 um x 55.4 um, 53 % of the core used (a run of `scripts/encoder_flow.sh` on the OR encoder before the single-end encoder; not read again for the encoder that lands) |
 | cells | 212 (8 flip-flops) in that same run |
 
@@ -156,7 +157,7 @@ The real-number model (`model/orrfoldsense_model.sv`) wraps the encoder RTL and 
 | SPEED | digital input | 1 for 100 MS/s, 0 for 25 MS/s at a quarter of the bias current |
 | AVG_EN | digital input | 1 in normal operation; 0 turns the neighbour branches of the network off, for characterization |
 | RST_N | digital input | encoder reset, active low |
-| D0 to D5, UNDER, OVER | digital output | binary code and range flags, registered on the rising edge of CLK |
+| D0 to D5, UNDER, OVER | digital output | binary code and range flags, registered on the falling edge of CLK |
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 
 ## Building and testing

@@ -15,7 +15,7 @@ Every figure below names the run that made it and says whether it comes from the
 | SPEED | digital input | 1 for 100 MS/s, 0 for 25 MS/s at a quarter of the bias current |
 | AVG_EN | digital input | 1 in normal operation; 0 turns the averaging branches off, for characterization only |
 | RST_N | digital input | encoder reset, active low |
-| D0 to D5 | digital output | binary code, registered on the rising edge of CLK |
+| D0 to D5 | digital output | binary code, registered on the falling edge of CLK |
 | UNDER, OVER | digital output | input below 0.8 V or above 1.3 V (the code then reads 0 or 63), registered with the code |
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 
@@ -43,7 +43,7 @@ The code is k for 0.8 V + k LSB <= VIN < 0.8 V + (k + 1) LSB, with 1 LSB = 7.812
 
 ## Timing
 
-The rising edge of CLK puts the track-and-hold into hold. The core settles while CLK is high, the comparators decide on the falling edge, and the encoder registers the word on the next rising edge. DOUT, UNDER and OVER for the sample taken at edge n are therefore valid from about 1.1 cycles after edge n until the next word replaces them. The latency markers of `ramp_fast` read 1.125 cycles at typical and at most 1.135 cycles over the corners (limit 2); in slow mode the marker reads 1.035 cycles at typical and 3.03 cycles at slow_cold, because the quarter-current core still carries the previous input on the first sample after a full-scale step.
+The rising edge of CLK puts the track-and-hold into hold. The core settles while CLK is high, and the comparators decide on the falling edge. The encoder registers their word on the falling edge one cycle later, the strobe of the next sample, because the comparator word holds from about 2 ns after one strobe until the boost latch fires after the next, and the encoder's logic needs more than the 3 ns that a register on the rising edge would leave it. DOUT, UNDER and OVER for the sample taken at edge n therefore change about 1.6 cycles after edge n and hold for one cycle, so a receiver clocked on the rising edge of CLK reads them at edge n + 2 with about half a period of setup time. The latency markers of `ramp_fast` read 1.625 cycles at typical (limit 2; `signoff sim signoff/orrfoldsense.toml ramp_fast --corner typical`, extracted core).
 
 ## Performance
 

@@ -180,4 +180,10 @@ Fix: synthesis against the slow library with the cell families slower than 0.5 n
 ## Fine position read far off with two run ends
 
 Cause: the encoder ORed the indices of every run end, so a code with ends at 15 and 16 read 31 (finding R7). A lowest-index priority in place of the OR read the mirror of a double bubble 16 positions away, because the unrolled ring holds the fine code and its complement.
-Fix: the encoder keeps the one run end followed by four zeros that has no other such end 5 to 12 positions behind it; every code with up to three wrong comparators reads within one position of a run end (encoder_sim). The rule costs about 1.7 ns of logic, and setup slack is now -1.08 ns at the slow corner (doc/attempts/encoder_setup_slack.md).
+Fix: the encoder keeps the one run end followed by four zeros that has no other such end 5 to 12 positions behind it; every code with up to three wrong comparators reads within one position of a run end (encoder_sim). The rule costs about 1.7 ns of logic, and setup slack fell to -1.08 ns at the slow corner with the register on the rising edge (see the next note).
+
+## Encoder logic longer than its 3 ns window
+
+Cause: with the register on the rising edge of CLK, the comparator word (about 2 ns after the strobe on the falling edge) left the encoder 3 ns, and the single-run-end rule needs about 4 ns at ss, 1.60 V, -40 C: setup slack -1.08 ns after routing.
+Fix: ECLK rises on the falling edge of CLK, so the word of one strobe is registered at the next, where it still holds until the boost latch fires; the logic has 6.5 ns with the word timed 3.5 ns after the edge, setup slack is +2.58 ns, and the latency is 1.625 cycles at typical against the limit of 2. The benches that read the word at a fixed latency (convert, range_test, speed_change and the model's stimulus bench) read it half a cycle later.
+
