@@ -53,6 +53,13 @@ XR3P VSS AVG_ENB B3P VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XE3N F3N AVG_EN B3N VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR3N VSS AVG_ENB B3N VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* quarter-unit trims
+* The folded signal bends toward its fold peaks over the 4 LSB between folder crossings, so a
+* plain 9:3 split put the crossings of outputs 4i+1 and 4i+3 about 0.04 LSB toward the nearer
+* folder crossing at every corner. Each of these outputs takes a quarter unit more from its far
+* folder, four units in series on one gate (the T branches), so that the trim stays in the
+* unit's model bin and adds about 0.1 uA to the output common mode.
+
 * output 0, own branches on F and neighbour branches on B
 X0PF0 O0P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=12 m=12 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X0PBm1 O0P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -64,12 +71,20 @@ X0NB1 O0N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 
 * output 1, own branches on F and neighbour branches on B
 X1PF0 O1P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1PF1 O1P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1PT0 O1P F1P Q1PA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1PT1 Q1PA F1P Q1PB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1PT2 Q1PB F1P Q1PC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1PT3 Q1PC F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1PBm1 O1P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1PB1 O1P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1PB0 O1P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1PB2 O1P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1NF0 O1N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1NF1 O1N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1NT0 O1N F1N Q1NA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1NT1 Q1NA F1N Q1NB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1NT2 Q1NB F1N Q1NC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X1NT3 Q1NC F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1NBm1 O1N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1NB1 O1N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X1NB0 O1N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -91,12 +106,20 @@ X2NB2 O2N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 
 
 * output 3, own branches on F and neighbour branches on B
 X3PF0 O3P F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3PT0 O3P F0P Q3PA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3PT1 Q3PA F0P Q3PB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3PT2 Q3PB F0P Q3PC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3PT3 Q3PC F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3PF1 O3P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3PBm1 O3P B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3PB1 O3P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3PB0 O3P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3PB2 O3P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3NF0 O3N F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3NT0 O3N F0N Q3NA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3NT1 Q3NA F0N Q3NB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3NT2 Q3NB F0N Q3NC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X3NT3 Q3NC F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3NF1 O3N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3NBm1 O3N B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X3NB1 O3N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -114,12 +137,20 @@ X4NB2 O4N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 
 * output 5, own branches on F and neighbour branches on B
 X5PF1 O5P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5PF2 O5P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5PT0 O5P F2P Q5PA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5PT1 Q5PA F2P Q5PB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5PT2 Q5PB F2P Q5PC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5PT3 Q5PC F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5PB0 O5P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5PB2 O5P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5PB1 O5P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5PB3 O5P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5NF1 O5N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5NF2 O5N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5NT0 O5N F2N Q5NA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5NT1 Q5NA F2N Q5NB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5NT2 Q5NB F2N Q5NC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X5NT3 Q5NC F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5NB0 O5N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5NB2 O5N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X5NB1 O5N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -141,12 +172,20 @@ X6NB3 O6N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.1305 
 
 * output 7, own branches on F and neighbour branches on B
 X7PF1 O7P F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7PT0 O7P F1P Q7PA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7PT1 Q7PA F1P Q7PB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7PT2 Q7PB F1P Q7PC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7PT3 Q7PC F1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7PF2 O7P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7PB0 O7P B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7PB2 O7P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7PB1 O7P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7PB3 O7P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7NF1 O7N F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7NT0 O7N F1N Q7NA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7NT1 Q7NA F1N Q7NB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7NT2 Q7NB F1N Q7NC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X7NT3 Q7NC F1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7NF2 O7N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7NB0 O7N B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X7NB2 O7N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -164,12 +203,20 @@ X8NB3 O8N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.1305 
 * output 9, own branches on F and neighbour branches on B
 X9PF2 O9P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9PF3 O9P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9PT0 O9P F3P Q9PA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9PT1 Q9PA F3P Q9PB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9PT2 Q9PB F3P Q9PC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9PT3 Q9PC F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9PB1 O9P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9PB3 O9P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9PB2 O9P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9PB4 O9P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9NF2 O9N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9NF3 O9N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9NT0 O9N F3N Q9NA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9NT1 Q9NA F3N Q9NB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9NT2 Q9NB F3N Q9NC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X9NT3 Q9NC F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9NB1 O9N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9NB3 O9N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X9NB2 O9N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -191,12 +238,20 @@ X10NB4 O10N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.130
 
 * output 11, own branches on F and neighbour branches on B
 X11PF2 O11P F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11PT0 O11P F2P Q11PA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11PT1 Q11PA F2P Q11PB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11PT2 Q11PB F2P Q11PC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11PT3 Q11PC F2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11PF3 O11P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11PB1 O11P B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11PB3 O11P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11PB2 O11P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11PB4 O11P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11NF2 O11N F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11NT0 O11N F2N Q11NA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11NT1 Q11NA F2N Q11NB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11NT2 Q11NB F2N Q11NC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X11NT3 Q11NC F2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11NF3 O11N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11NB1 O11N B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X11NB3 O11N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -214,12 +269,20 @@ X12NB4 O12N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=4 m=4 ad=0.130
 * output 13, own branches on F and neighbour branches on B
 X13PF3 O13P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13PF4 O13P F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13PT0 O13P F0N Q13PA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13PT1 Q13PA F0N Q13PB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13PT2 Q13PB F0N Q13PC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13PT3 Q13PC F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13PB2 O13P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13PB4 O13P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13PB3 O13P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13PB5 O13P B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13NF3 O13N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13NF4 O13N F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13NT0 O13N F0P Q13NA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13NT1 Q13NA F0P Q13NB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13NT2 Q13NB F0P Q13NC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X13NT3 Q13NC F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13NB2 O13N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13NB4 O13N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X13NB3 O13N B3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -241,12 +304,20 @@ X14NB5 O14N B1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=2 m=2 ad=0.130
 
 * output 15, own branches on F and neighbour branches on B
 X15PF3 O15P F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15PT0 O15P F3P Q15PA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15PT1 Q15PA F3P Q15PB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15PT2 Q15PB F3P Q15PC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15PT3 Q15PC F3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15PF4 O15P F0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15PB2 O15P B2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15PB4 O15P B0N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15PB3 O15P B3P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15PB5 O15P B1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15NF3 O15N F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=3 m=3 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15NT0 O15N F3N Q15NA VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15NT1 Q15NA F3N Q15NB VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15NT2 Q15NB F3N Q15NC VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+X15NT3 Q15NC F3N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15NF4 O15N F0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=9 m=9 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15NB2 O15N B2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 X15NB4 O15N B0P VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
