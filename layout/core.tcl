@@ -29,6 +29,9 @@ set weights {
 }
 set nbtcaps 8
 
+# quarter-unit trim of network output 4i+j, a stack of four units on F(i+offset)
+set trims {{} 1 {} 0}
+
 # latch-up: no diffusion more than 15 um from a tap
 set islandlength 24
 set tapspacing 26
@@ -113,16 +116,43 @@ proc fingers {name left gate right {count {}}} {
     lrepeat $count [list [kind $name] $left $gate $right]
 }
 
+# nodes that only diffusion joins, inside series stacks
+set shared {}
+
+# whether two fingers meet on such a node
+proc joined {finger other} {
+    global shared
+    foreach net [lrange $finger 1 3] {
+        if {$net in $shared && $net in [lrange $other 1 3]} {return 1}
+    }
+    return 0
+}
+
 # islands of shared diffusion along a finger list, short enough for taps between them
 proc chain {fingerlist} {
     global islandlength
     set islands {}
     set kind {}
     set strips {}
-    foreach finger $fingerlist {
+    set count [llength $fingerlist]
+    for {set k 0} {$k < $count} {incr k} {
+        set finger [lindex $fingerlist $k]
         lassign $finger next left gate right
         set last [lindex $strips end]
-        set long [expr {[llength $strips] * ([lindex $next 2] + 0.29) + 0.29 > $islandlength}]
+
+        # A series stack has no wire on its inner nodes, so the island must take all of it.
+        set run 1
+        while {$k + $run < $count && [joined [lindex $fingerlist [expr {$k + $run - 1}]] \
+                [lindex $fingerlist [expr {$k + $run}]]]} {incr run}
+        set long [expr {([llength $strips] + $run - 1) * ([lindex $next 2] + 0.29) + 0.29 > $islandlength}]
+
+        # turn a stack round when only its far end meets the island
+        set end [expr {$k + $run - 1}]
+        if {$run > 1 && $last ni [list $left $right] && $last in [lrange [lindex $fingerlist $end] 1 3]} {
+            set fingerlist [lreplace $fingerlist $k $end {*}[lreverse [lrange $fingerlist $k $end]]]
+            set finger [lindex $fingerlist $k]
+            lassign $finger next left gate right
+        }
         if {$next eq $kind && !$long && $last eq $left} {
             lappend strips $right
         } elseif {$next eq $kind && !$long && $last eq $right} {
@@ -131,6 +161,9 @@ proc chain {fingerlist} {
             if {$kind ne {}} {lappend islands [list $kind $strips $gates]}
             set kind $next
             set strips [list $left $right]
+            if {$run > 1 && [joined [list {} $left] [lindex $fingerlist [expr {$k + 1}]]]} {
+                set strips [list $right $left]
+            }
             set gates {}
         }
         lappend gates $gate
@@ -333,6 +366,7 @@ proc depth {islands side} {
 # An upper row may face it across the strip tracks and share them; the lower row then has its
 # gates contacted below and the upper one above.
 proc row {lower upper x y} {
+    global shared
     set lowerside [expr {$upper eq {} ? "top" : "bottom"}]
     lassign [depth $lower $lowerside] drop lowgates
     set first [place $lower $x [expr {$y + $drop}] $lowerside [expr {$upper eq {} ? {} : 0}]]
@@ -340,14 +374,16 @@ proc row {lower upper x y} {
     set right [dict get $first right]
     set spans {}
 
-    # assign the strip tracks
+    # assign the strip tracks, none for the inner nodes of stacks
     set vias {}
     foreach strip [dict get $first strips] {
         lassign $strip net sx y0 y1
-        lappend vias [list $net $sx [expr {$y1 - 0.16}]]
+        if {$net ni $shared} {lappend vias [list $net $sx [expr {$y1 - 0.16}]]}
     }
     set nets [lmap via $vias {lindex $via 0}]
-    foreach island $upper {lappend nets {*}[lindex $island 1]}
+    foreach island $upper {
+        foreach net [lindex $island 1] {if {$net ni $shared} {lappend nets $net}}
+    }
     if {$upper ne {}} {lappend nets [expr {$well eq "nwell" ? "VDD" : "VSS"}]}
     set start [expr {max([dict get $first top], [dict get $first above]) + 0.4}]
     lassign [band [unique $nets] m3 $start 1] striptracks edge
@@ -359,7 +395,7 @@ proc row {lower upper x y} {
         set right [expr {max($right, [dict get $second right])}]
         foreach strip [dict get $second strips] {
             lassign $strip net sx y0 y1
-            lappend vias [list $net $sx [expr {$y0 + 0.16}]]
+            if {$net ni $shared} {lappend vias [list $net $sx [expr {$y0 + 0.16}]]}
         }
         set pins [concat $pins [dict get $second gates]]
         set edge [dict get $second above]
@@ -433,7 +469,9 @@ proc channelwidth {tracks} {
 # trunk to the cell edge.
 proc trunks {tracks x bottom top pins} {
     global trunkspace
-    set edge [expr {$x + 1.0}]
+
+    # Start on the grid, because Magic cuts no via under a trunk centred half a grid step off.
+    set edge [expr {[ongrid $x] + 1.0}]
     set result {}
     foreach net [unique [lmap track $tracks {lindex $track 0}]] {
         set w [trackwidth $net m4]
@@ -542,7 +580,7 @@ proc ring {prefix index side} {
 
 # network: one mirror array on each folder output, its diode at the centre
 proc network {} {
-    global weights
+    global weights trims shared
     load network
 
     # collect the branches on each diode node: output, gate, units
@@ -558,6 +596,12 @@ proc network {} {
                             [list O[expr {4 * $i + $j}]$side $gate $units]
                     }
                 }
+                set offset [lindex $trims $j]
+                if {$offset ne {}} {
+                    set gate [ring F [expr {$i + $offset}] $side]
+                    dict lappend branches [string range $gate 1 end] \
+                        [list O[expr {4 * $i + $j}]$side $gate stack]
+                }
             }
         }
     }
@@ -570,6 +614,23 @@ proc network {} {
         set turn 0
         foreach branch [lsort -index 0 -dictionary [dict get $branches $node]] {
             lassign $branch out gate units
+
+            # Put a stack after the first unit of its output in the quarter of its last unit, so
+            # that it shares drains with its own output and sources with the next unit. Dealing
+            # goes on as if it were not there, so no other unit moves to another quarter.
+            if {$units eq "stack"} {
+                set nodes [list $out {*}[lmap suffix {A B C} {string cat Q [string range $out 1 end] $suffix}] VSS]
+                lappend shared {*}[lrange $nodes 1 3]
+                set series {}
+                foreach left [lrange $nodes 0 3] right [lrange $nodes 1 4] {
+                    lappend series {*}[fingers branch $left $gate $right 1]
+                }
+                set last [expr {($turn + 3) % 4}]
+                set quarter [lindex $quarters $last]
+                set at [expr {[lsearch -exact -index 3 $quarter $out] + 1}]
+                lset quarters $last [linsert $quarter $at {*}$series]
+                continue
+            }
             for {set k 0} {$k < $units} {incr k} {
                 lset quarters $turn [concat [lindex $quarters $turn] [fingers branch VSS $gate $out 1]]
                 set turn [expr {($turn + 1) % 4}]
