@@ -9,7 +9,8 @@ Row: core_nominal in signoff/core.toml, the worst crossing error of the core wit
 | 2 | tails at W/L 30 from a half-density NBT, so they keep their current at the bottom of the span | 0.098 LSB | 0.090 LSB | 0.143 LSB | 0.078 LSB | schematic, same |
 | as built | attempt 2 with the later equalizers, ladder, cascode floor and It = 84 uA | 0.102 LSB | 0.091 LSB | 0.136 LSB | 0.094 LSB | extracted core, the CI run of `signoff run signoff/core.toml` |
 | as built | the same cells | 0.1019 LSB | 0.0929 LSB | 0.1446 LSB | 0.0951 LSB | schematic, `signoff sim signoff/core.toml core_dc --corner C --samples 0 --schematic` |
-| 3 | a quarter unit more from the far folder on outputs 4i+1 and 4i+3, four units in series on one gate | 0.0664 LSB | 0.0568 LSB | 0.1095 LSB | 0.0596 LSB | schematic, same |
+| 3 | a quarter unit more from the far folder on outputs 4i+1 and 4i+3, four units in series on one gate, drawn | 0.0664 LSB | 0.0548 LSB | 0.1005 LSB | 0.0586 LSB | extracted core, `signoff run -j 2 signoff/core.toml` |
+| 3 | the same cells | 0.0664 LSB | 0.0568 LSB | 0.1095 LSB | 0.0596 LSB | schematic, `signoff sim signoff/core.toml core_dc --corner C --samples 0 --schematic` |
 
 The extracted core reads within about 0.02 LSB of the schematic at every corner, so the rest is the circuit's and not the wiring's. The crossed corners read 0.08 to 0.15 LSB (doc/crossed_corners.md).
 
@@ -28,4 +29,4 @@ The second part is a shift that depends on the fold, and it keeps slow_hot at 0.
 
 Attempt 3 was checked with mismatch on the schematic at typical over seeds 1 to 20 (`signoff sim signoff/core.toml core_dc --corner typical --samples 20 --schematic -j 2`). The correction factor averages 1.196 against 1.177 for the as-built schematic, and the worst crossing averages 0.799 LSB against 0.773 LSB (10 of 20 seeds above 0.75 LSB in both). The added devices shift the order of the mismatch draws, so the two sets are different draws, and both differences are well inside the spread from seed to seed (sigma 0.11 and 0.18). The supply current of the core_dc deck is unchanged (5.045 mA, the VDD current at typical averaged over the sweep) and the output common mode rises by 0.1 uA.
 
-The layout does not draw the trim devices yet, so the extracted core in every converter bench still has the as-built network, and the LVS of signoff/core.toml fails until layout/core.tcl places the 16 series stacks. The row stays in signoff/pending.
+The layout draws each trim as one island of four fingers in the mirror array of its gate's diode, next to a unit of its own output, so that the stack shares that unit's drain and its inner nodes need no wire. DRC and LVS pass, and the extracted core meets the row at typical, slow_cold and fast_cold. Every array row is four fingers longer, which makes the network 223.5 um wide in place of 207.9 um and lengthens the output tracks that cross the stacks. The extracted wiring of the 32 output nets rises by 0.2 to 10.9 fF, from a mean of 133.0 to 139.3 fF, and the largest difference between the P and N net of one output goes from 10.25 to 10.48 fF. A layout with the stacks at the outer ends of the quarters and every unit turned drain first read a mean of 140.0 fF and up to 21.5 fF more on a trimmed output, so it was not kept. The row stays in signoff/pending for slow_hot.
