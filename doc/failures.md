@@ -187,3 +187,18 @@ Fix: the encoder keeps the one run end followed by four zeros that has no other 
 Cause: with the register on the rising edge of CLK, the comparator word (about 2 ns after the strobe on the falling edge) left the encoder 3 ns, and the single-run-end rule needs about 4 ns at ss, 1.60 V, -40 C: setup slack -1.08 ns after routing.
 Fix: ECLK rises on the falling edge of CLK, so the word of one strobe is registered at the next, where it still holds until the boost latch fires; the logic has 6.5 ns with the word timed 3.5 ns after the edge, setup slack is +2.58 ns, and the latency is 1.625 cycles at typical against the limit of 2. The benches that read the word at a fixed latency (convert, range_test, speed_change and the model's stimulus bench) read it half a cycle later.
 
+## Interpolated crossings pulled toward the folder crossings
+
+Cause: the folded signal bends toward its fold peaks over the 4 LSB between two folder crossings, so the exact 9:3 split of the network put the crossings of outputs 4i+1 about 0.04 LSB below and those of outputs 4i+3 about 0.04 LSB above their places, at every corner (core_dc with no mismatch). The pattern did not change with the inversion level of the pairs.
+Fix: each of those outputs takes a quarter unit more from its far folder, four units in series on one gate so that the trim stays in the unit's model bin; the pattern falls below 0.01 LSB and core_nominal reads 0.066 LSB at typical on the extracted core (doc/attempts/core_nominal.md).
+
+## Open gate tracks from a network trunk off the grid
+
+Cause: the longer array rows that the trims need put the start of the network's trunk channel half a grid step off, one trunk's centre fell off the 5 nm grid, and Magic wrote no via3 cut under it ("no room for contacts"), so the gate tracks of B0N in both 0N rows were left open and LVS counted 313 devices against 305.
+Fix: the trunks start on the grid.
+
+## Planted layout fault no longer applied
+
+Cause: a new table line between two lines that the patch of the network_weight fault uses as context made `git apply` refuse the patch.
+Fix: the table of trims follows those lines; the fault applies and is caught again (`signoff run signoff/core.toml`).
+
