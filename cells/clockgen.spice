@@ -80,10 +80,11 @@ XBB2N BOOST BOOSTN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 p
 XBB2P BOOST BOOSTN VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * equalize phase
-* EQ opens on the falling CLK edge and closes again once the boost latch has decided.
-XEG1 EGX CLKN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEG2 EQX LDEL EGX VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEG3 EQX CLKN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* EQ opens about 2 ns after the sampling edge and closes again once the boost latch has decided,
+* so the comparators integrate the network current while it develops, for about 3.6 ns in place of
+* the 0.85 ns between the strobe and the boost. Their offsets, mostly the boost latch's, weigh
+* against that integral.
+XEG2 EQX LDEL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEG4 EQX LDEL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XEB1N EQN EQX VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XEB1P EQN EQX VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -7,18 +7,19 @@ XICCP INP PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58
 XICCN INN PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * bistable pair
-XLATP INP INN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; long and narrow, so gm at 3 uA is 13 uS and its mismatch adds 0.05 uA
-XLATN INN INP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLATP INP INN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, so its mismatch adds about 0.1 uA; W=1 keeps the nodes near 1.2 V at slow_hot, where W=0.5 needed 1.4 V and left the ICC sources in triode
+XLATN INN INP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * equalizer
 * Each switch is split in two halves of opposite orientation, so that its charge injection splits evenly.
-XEQN1 INP EQ INN VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; lvt, because the nodes sit near 1 V
-XEQN2 INN EQ INP VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XEQP1 INP EQB INN VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XEQP2 INN EQB INP VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XEQN1 INP EQ INN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; lvt, because the nodes sit near 1 V; about 300 ohm, so the 5 ns of equalization clear the last decision to well under 0.1 mV
+XEQN2 INN EQ INP VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XEQP1 INP EQB INN VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XEQP2 INN EQB INP VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * boost latch input pair
-* The boost latch fires about 0.85 ns after the strobe, when 0.3 uA has built up about 5 mV between the nodes.
+* The boost latch fires about 0.85 ns after the strobe, when the nodes have integrated the
+* network current for about 3.6 ns since the equalizer opened, about 10 mV for 1 uA.
 XBIP DP INP BTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; lvt, because the nodes sit at 0.65 V in slow mode; 6 um2 for 2.2 mV sigma
 XBIN DN INN BTAIL VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XBTL BTAIL BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; wide, so the tail does not slow the first discharge

@@ -361,18 +361,42 @@ def strobe_crossings(points, what):
     return found
 
 
+def integration_window(releases, boosts, sampling_edge, strobe, next_edge):
+    """The comparators' integration window of one sample: from the first release of their
+    equalizer after the sampling edge, up to the strobe, to the first boost after the strobe and
+    before the next sampling edge."""
+    start = [t for t in releases if sampling_edge < t <= strobe]
+    stop = [t for t in boosts if strobe < t < next_edge]
+    if not start or not stop:
+        raise BlockRunError(f"the sample at {sampling_edge:.4g} s has no comparator integration window")
+    return start[0], stop[0]
+
+
+def window_mean(time, values, start, stop):
+    """Mean of a piecewise-linear record between two instants."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise BlockRunError(f"the window {start:.4g} s to {stop:.4g} s does not lie inside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.concatenate(([value_at(time, values, start)], values[inside], [value_at(time, values, stop)]))
+    return float(np.trapezoid(levels, points) / (stop - start))
+
+
 def sweep_figures(path, setup_path, vdd, core):
-    """Crossings and slopes of every output at the strobe, the hold step against input, the memory
-    of the previous sample, the share of the DC slope present at the strobe, and the
-    track-and-hold switching instants, from the clocked sweep and its steps."""
+    """Crossings and slopes of every output as the comparators integrate them, the held voltage and
+    hold step at the strobe, the memory of the previous sample, the share of the DC slope that the
+    comparators see, and the track-and-hold switching instants, from the clocked sweep and its
+    steps."""
     levels = read_schedule(setup_path)
     fine = [(f"i(vo{n}p)", f"i(vo{n}n)") for n in range(16)]
     coarse = [(f"i(vq{c}p)", f"i(vq{c}n)") for c in range(3)]
     names = [name for pair in fine + coarse for name in pair]
-    columns = read_table(path, ["time", "v(clk)", "v(trk)", "v(vh)"] + names)
+    columns = read_table(path, ["time", "v(clk)", "v(trk)", "v(cmp_eq)", "v(boost)", "v(vh)"] + names)
     time = columns["time"]
     rises = edge_times(time, columns["v(clk)"], 0.5 * vdd)
     falls = edge_times(time, columns["v(clk)"], 0.5 * vdd, rising=False)
+    releases = edge_times(time, columns["v(cmp_eq)"], 0.5 * vdd, rising=False)
+    boosts = edge_times(time, columns["v(boost)"], 0.5 * vdd)
     last_edge = levels[-1][0] + levels[-1][1] - 1
     if len(rises) <= last_edge:
         raise BlockRunError(f"{len(rises)} sampling edges in the sweep record, expected {last_edge + 1}")
@@ -383,11 +407,19 @@ def sweep_figures(path, setup_path, vdd, core):
             raise BlockRunError(f"edge {edge} has no strobe in the record")
         return later[0]
 
+    def window(edge):
+        instant = strobe(edge)
+        following = [t for t in rises if t > instant]
+        return integration_window(releases, boosts, rises[edge], instant,
+                                  following[0] if following else time[-1])
+
+    # The comparators decide on the current that they integrate, so read its mean over the window
     def sample(edge, common=False):
         instant = strobe(edge)
+        start, stop = window(edge)
         held = value_at(time, columns["v(vh)"], instant)
         sign = 1.0 if common else -1.0
-        currents = [value_at(time, columns[plus], instant) + sign * value_at(time, columns[minus], instant)
+        currents = [window_mean(time, columns[plus], start, stop) + sign * window_mean(time, columns[minus], start, stop)
                     for plus, minus in fine + coarse]
         return held, currents
 

@@ -3,7 +3,7 @@
 
 // Every figure comes from a parameter file that the block runs write (model/params.py). Voltages
 // are at the core input (the hold node), currents are differential sink currents OnP - OnN, and
-// slopes are those of the current at the strobe, as far as it has developed.
+// slopes are those of the current that the comparators integrate, as far as it has developed.
 module orrfoldsense_model #(
     parameter string PARAMETERS = "orrfoldsense.params",
     parameter real   STEP_NS = 0.05

@@ -42,7 +42,8 @@ def write(path, parameters, header):
         raise ParameterError("a parameter is not finite")
 
     lines = [f"# {line}" for line in header]
-    lines.append("# crossing: fine output, place (V at the hold node), slope at the strobe (A/V of OnP - OnN sunk)")
+    lines.append("# crossing: fine output, place (V at the hold node), slope of the current that the comparator"
+                 " integrates (A/V of OnP - OnN sunk)")
     for output, place, slope in sorted(parameters["crossings"], key=lambda item: (item[0], item[1])):
         lines.append(f"crossing {output} {place:.7f} {slope:.6e}")
     lines.append("# coarse: coarse output, place (V), slope (A/V)")

@@ -163,6 +163,35 @@ class SweepTest(unittest.TestCase):
         with self.assertRaises(blocks.BlockRunError):
             blocks.read_schedule("/nonexistent/sweep_setup.txt")
 
+    def test_window_mean_ramp(self):
+        print("blocks: the window mean of a ramp reads its middle")
+        time = np.linspace(0.0, 10e-9, 101)
+        values = 2.0 * time / 1e-9
+        self.assertAlmostEqual(blocks.window_mean(time, values, 2.05e-9, 6.05e-9), 8.1, places=6)
+
+    def test_window_mean_step(self):
+        print("blocks: a step a quarter into the window reads three quarters of it")
+        time = np.array([0.0, 3e-9, 3.001e-9, 10e-9])
+        values = np.array([0.0, 0.0, 4.0, 4.0])
+        self.assertAlmostEqual(blocks.window_mean(time, values, 2e-9, 6e-9), 3.0, delta=0.002)
+
+    def test_window_outside_record(self):
+        print("blocks: a window beyond the record fails")
+        time = np.linspace(0.0, 10e-9, 11)
+        with self.assertRaises(blocks.BlockRunError):
+            blocks.window_mean(time, time, 8e-9, 12e-9)
+        with self.assertRaises(blocks.BlockRunError):
+            blocks.window_mean(time, time, 6e-9, 4e-9)
+
+    def test_integration_window(self):
+        print("blocks: the window runs from the release after the edge to the boost after the strobe")
+        releases = [-3e-9, 2.2e-9, 12.2e-9]
+        boosts = [-4e-9, 5.9e-9, 15.9e-9]
+        self.assertEqual(blocks.integration_window(releases, boosts, 0.0, 5e-9, 10e-9), (2.2e-9, 5.9e-9))
+        self.assertEqual(blocks.integration_window([5e-9], boosts, 0.0, 5e-9, 10e-9), (5e-9, 5.9e-9))
+        with self.assertRaises(blocks.BlockRunError):
+            blocks.integration_window(releases, [4e-9, 11e-9], 0.0, 5e-9, 10e-9)
+
     def test_strobe_crossing(self):
         print("blocks: a crossing between two strobes reads its place and slope")
         points = [(1.0, -1e-6), (1.0 + 1.5 * LSB, 2e-6)]

@@ -75,7 +75,7 @@ Vin vin_src 0 PWL(0 0.77265625
 Rin vin_src vin 50
 
 * clocks and bias
-Xclockgen clk speed trk trkb eclk eq eqb boost feq feqb vdd 0 clockgen
+Xclockgen clk speed trk trkb eclk cmp_eq eqb boost feq feqb vdd 0 clockgen
 Xbias iref speed avg_en nbt picc piccc pcm pcas vdd 0 bias
 
 * track-and-hold, ladder, core and coarse pairs
@@ -130,15 +130,15 @@ VO15P cmp O15P 0
 VO15N cmp O15N 0
 
 .control
-save v(clk) v(trk) v(vh) v(vin) i(VQ0P) i(VQ0N) i(VQ1P) i(VQ1N) i(VQ2P) i(VQ2N) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
+save v(clk) v(trk) v(cmp_eq) v(boost) v(vh) v(vin) i(VQ0P) i(VQ0N) i(VQ1P) i(VQ1N) i(VQ2P) i(VQ2N) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
 let tstop = 62 * period + 0.2 * period
 let tmax = period / 20
 tran 10p $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-linearize v(clk) v(trk) v(vh) v(vin) i(VQ0P) i(VQ0N) i(VQ1P) i(VQ1N) i(VQ2P) i(VQ2N) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
-wrdata sweep.txt v(clk) v(trk) v(vh) v(vin) i(VQ0P) i(VQ0N) i(VQ1P) i(VQ1N) i(VQ2P) i(VQ2N) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
+linearize v(clk) v(trk) v(cmp_eq) v(boost) v(vh) v(vin) i(VQ0P) i(VQ0N) i(VQ1P) i(VQ1N) i(VQ2P) i(VQ2N) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
+wrdata sweep.txt v(clk) v(trk) v(cmp_eq) v(boost) v(vh) v(vin) i(VQ0P) i(VQ0N) i(VQ1P) i(VQ1N) i(VQ2P) i(VQ2N) i(VO0P) i(VO0N) i(VO1P) i(VO1N) i(VO2P) i(VO2N) i(VO3P) i(VO3N) i(VO4P) i(VO4N) i(VO5P) i(VO5N) i(VO6P) i(VO6N) i(VO7P) i(VO7N) i(VO8P) i(VO8N) i(VO9P) i(VO9N) i(VO10P) i(VO10N) i(VO11P) i(VO11N) i(VO12P) i(VO12N) i(VO13P) i(VO13N) i(VO14P) i(VO14N) i(VO15P) i(VO15N)
 
 * write the schedule: first edge, edges and level in LSB of each level
 echo "period $&period" > sweep_setup.txt

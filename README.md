@@ -133,7 +133,7 @@ The whole `.ci/run` on a clean clone of 515ff2a took 5106 s (85 minutes) on 8 co
 
 ## Model and encoder
 
-The real-number model (`model/orrfoldsense_model.sv`) wraps the encoder RTL and runs under Icarus Verilog and Verilator; doc/datasheet.md (section Model) lists its ports and parameter file. `model/blocks.py` makes the parameters from block runs of the extracted core and the schematic blocks at the corner and seed under test: a DC core sweep for the comparators' input level, a clocked sweep of the track-and-hold and core at 1.5 LSB an edge for the crossings and slopes at the strobe and the hold step, six full-scale steps for the memory, two comparator staircases for the offsets and delays (each input loaded with its core output net's extracted wiring), and the track-and-hold settling run for the tracking time constant. `model_sndr` runs them and then the model at 23 MHz, -0.5 dBFS, 4096 coherent samples; `model_agree` runs them at typical beside the ramp_fast deck and compares the 128 ramp codes.
+The real-number model (`model/orrfoldsense_model.sv`) wraps the encoder RTL and runs under Icarus Verilog and Verilator; doc/datasheet.md (section Model) lists its ports and parameter file. `model/blocks.py` makes the parameters from block runs of the extracted core and the schematic blocks at the corner and seed under test: a DC core sweep for the comparators' input level, a clocked sweep of the track-and-hold and core at 1.5 LSB an edge for the crossings and slopes of the current that the comparators integrate and the hold step, six full-scale steps for the memory, two comparator staircases for the offsets and delays (each input loaded with its core output net's extracted wiring), and the track-and-hold settling run for the tracking time constant. `model_sndr` runs them and then the model at 23 MHz, -0.5 dBFS, 4096 coherent samples; `model_agree` runs them at typical beside the ramp_fast deck and compares the 128 ramp codes.
 
 `encoder_sim` checks the model with ideal parameters and a second encoder instance under both simulators: reset, every code centre, the flagged ranges, a ramp, a sine, codes with two and three run ends, and coarse thresholds moved by up to 7 LSB. `encoder_flow` (`scripts/encoder_flow.sh`) runs the kit's OpenROAD flow on the encoder for sky130_fd_sc_hd at 100 MHz and times the routed block with OpenRCX parasitics at two corners with a 5 % derate (0.95 early, 1.05 late).
 

@@ -94,12 +94,12 @@ The drawn core, four folders and the averaging-interpolation network (`make layo
 
 ## Model
 
-`model/orrfoldsense_model.sv` is a real-number SystemVerilog model of the converter around the encoder RTL, for the processor's own simulations under Icarus Verilog or Verilator. It takes `real vin` in volts, `clk` and `rst_n`, and returns `dout`, `under` and `over` with the converter's timing. The track-and-hold follows the input through its measured time constant, holds it at the measured aperture with the hold step and the memory of the previous sample, and each of the 19 comparators decides on the core's differential current at the strobe, linear about its nearest crossing, against its own offset. Every value comes from a parameter file that the block runs write (`model/params.py`); `benches/model_sndr.py` runs them at one corner and seed and leaves `orrfoldsense.params` in its run folder. Give the file with the parameter `PARAMETERS` or the plusarg `+orrfoldsense_params=FILE`. The model covers the 100 MS/s mode only.
+`model/orrfoldsense_model.sv` is a real-number SystemVerilog model of the converter around the encoder RTL, for the processor's own simulations under Icarus Verilog or Verilator. It takes `real vin` in volts, `clk` and `rst_n`, and returns `dout`, `under` and `over` with the converter's timing. The track-and-hold follows the input through its measured time constant, holds it at the measured aperture with the hold step and the memory of the previous sample, and each of the 19 comparators decides on the core's differential current as it integrates it, from the opening of its equalizer about 2 ns after the sampling edge to the boost after the strobe, linear about its nearest crossing, against its own offset. Every value comes from a parameter file that the block runs write (`model/params.py`); `benches/model_sndr.py` runs them at one corner and seed and leaves `orrfoldsense.params` in its run folder. Give the file with the parameter `PARAMETERS` or the plusarg `+orrfoldsense_params=FILE`. The model covers the 100 MS/s mode only.
 
 | Parameter file line | Meaning | Block run |
 |---|---|---|
-| `crossing n place slope` | zero crossing of fine output n at the strobe against the held voltage (V), slope of its differential current there (A/V) | clocked sweep (clock generator, track-and-hold, ladder, bias, core and coarse pairs, 1.5 LSB an edge) |
-| `coarse c place slope` | crossing of coarse pair c at the strobe | clocked sweep |
+| `crossing n place slope` | zero crossing of fine output n against the held voltage (V), and slope (A/V), of its differential current averaged over the comparators' integration window | clocked sweep (clock generator, track-and-hold, ladder, bias, core and coarse pairs, 1.5 LSB an edge) |
+| `coarse c place slope` | crossing of coarse pair c, averaged in the same way | clocked sweep |
 | `offset k current` | differential input current at which comparator k flips (A) | comparator staircase, coarse then fine about each offset |
 | `delay k d tau current` | decision delay d at the reference current beyond the offset and its regeneration time constant tau (ns) | comparator staircase |
 | `polarity` | output polarity of the comparators | comparator staircase |

@@ -202,3 +202,13 @@ Fix: the trunks start on the grid.
 Cause: a new table line between two lines that the patch of the network_weight fault uses as context made `git apply` refuse the patch.
 Fix: the table of trims follows those lines; the fault applies and is caught again (`signoff run signoff/core.toml`).
 
+## Comparator nodes near the supply at slow_hot
+
+Cause: the comparators' bistable pair (W=0.5 L=3) needed about 1.24 V of gate voltage for its 6.75 uA at ss and 100 C, so the comparator nodes sat at 1.41 V on a 1.62 V supply and the ICC sources ran in triode. Block runs of the comparators with mismatch on one device group at a time gave about 0.7 uA rms of offset at slow_hot, 0.63 uA of it from the boost latch's regeneration pair, which weighed more than 1 LSB there.
+Fix: the bistable pair is W=1 L=3, which puts the nodes near 0.95 V, and the comparators integrate from about 2 ns after the sampling edge (attempts 2 and 3 in doc/attempts/model_sndr.md); the offsets fell to about 0.25 uA rms.
+
+## Comparator memory after a shorter equalization
+
+Cause: with the equalizer opening about 2 ns after the sampling edge it closes for 5 ns in place of 7.8 ns, and the W=0.5 switches (about 4 kohm on 0.35 pF) left part of the last decision on the nodes, so the fine comparator staircase, which starts close to the offset, read offsets up to 0.3 uA away from the coarse one and the model's block run stopped.
+Fix: equalizer switches of W=1.5, about 300 ohm.
+
