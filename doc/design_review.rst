@@ -200,9 +200,10 @@ step limits). The findings and what was done:
      - medium
      - The cause was the tails' current against their drain voltage with a single balance source; the
        balance is two half sources (one on the higher of VIN and R3, one on R7), and the tails run at
-       W/L 30 so that they keep their current at the bottom of the span.
-     - ``core_nominal`` in ``signoff/core.toml`` (pending: 0.10 LSB at typical and 0.14 LSB at
-       slow_hot on the schematic, against 0.07).
+       W/L 30 so that they keep their current at the bottom of the span. Quarter-unit trims on the
+       network's 3:1 outputs remove the interpolation error of period four.
+     - ``core_nominal`` in ``signoff/core.toml`` (pending: 0.066 LSB at typical and 0.101 LSB at
+       slow_hot on the extracted core, against 0.07; doc/attempts/core_nominal.md).
    * - R4
      - At slow_hot the first conversion after a step was one code off toward the previous input on 9 of
        25 steps, and the held voltage moved during hold.
@@ -273,7 +274,10 @@ Review of the revised plan
        and 2.64 ns at slow_hot, a developed fraction of 0.85 there by hand. The model's clocked sweep
        measures the share of the DC slope present at the strobe on the extracted core: about 0.6 at
        typical and 0.45 to 0.5 at slow_hot, well short of 0.85, so comparator offsets weigh about twice
-       as much as planned (doc/attempts/model_sndr.md).
+       as much as planned. The comparators now integrate from about 2 ns after the sampling edge to the
+       boost, which takes in the development before the strobe, and their nodes sit near 0.95 V in
+       place of 1.4 V at slow_hot: their offsets fell from about 0.7 to about 0.25 uA rms there
+       (doc/attempts/model_sndr.md).
      - ``doc/budget.md``; ``crossing_error`` and ``correction_factor``; ``model_sndr`` prints
        ``developed_fraction``.
    * - P2

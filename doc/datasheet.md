@@ -1,6 +1,6 @@
 # Orrfoldsense datasheet
 
-Orrfoldsense is a 6-bit folding-interpolating analog-to-digital converter for SKY130 (sky130A). It converts a processor's core rail between 0.8 V and 1.3 V at 100 MS/s and delivers each code about 1.1 clock cycles after its sampling edge, so that a droop controller can stretch the clock before timing fails. A 25 MS/s mode at about a quarter of the supply current serves DVFS telemetry. The converter takes its references from the ladder pins and its bias from a 20 uA current, and its only logic is the output encoder.
+Orrfoldsense is a 6-bit folding-interpolating analog-to-digital converter for SKY130 (sky130A). It converts a processor's core rail between 0.8 V and 1.3 V at 100 MS/s and delivers each code about 1.6 clock cycles after its sampling edge, half a cycle before the rising edge that reads it, so that a droop controller can stretch the clock before timing fails. A 25 MS/s mode at about a quarter of the supply current serves DVFS telemetry. The converter takes its references from the ladder pins and its bias from a 20 uA current, and its only logic is the output encoder.
 
 Every figure below names the run that made it and says whether it comes from the transistors with the drawn and extracted core (every other block as its schematic), from the schematic alone, or from the real-number model. Unless a line names another run, the run is `signoff run signoff/orrfoldsense.toml` of the CI run given in the README (section Results).
 
@@ -28,14 +28,14 @@ Every figure below names the run that made it and says whether it comes from the
 
 In slow mode every bias current is a quarter of its fast-mode value and the comparators' boost delay is about 1.9 ns longer; the ratio of the supply currents is 0.255 to 0.260 over the four corners (`mode_current.current_ratio`, limit 0.40). The model covers the fast mode only.
 
-The bias lines carry tens of picofarads, so a change of SPEED takes time to settle. One transient at typical with the extracted core (`make speed-change`, a static input at the centre of code 37) measured the following from the SPEED edge.
+The bias lines carry tens of picofarads, so a change of SPEED takes time to settle. One transient at typical with the extracted core (`make speed-change`, a static input at the centre of code 37, which reads 38 in both modes once settled) measured the following from the SPEED edge.
 
 | Change | Supply current within 2 % of its final value | Codes within one code of the input |
 |---|---|---|
-| fast to slow | 3.18 us (still falling 0.25 % over the last 400 ns, so about 3.3 us) | from the first sample |
-| slow to fast | 2.00 us (overshoots to 6.37 mA near 1.8 us) | after 1.25 us; the code reads 51 for about 120 samples before |
+| fast to slow | 3.18 us | from the first sample |
+| slow to fast | 2.01 us | after 1.25 us; the code reads 48 to 52 for 122 samples before |
 
-Codes are therefore not valid for about 1.3 us after SPEED rises, and the current settles within about 3.3 us either way.
+Codes are therefore not valid for about 1.3 us after SPEED rises, and the current settles within about 3.2 us either way.
 
 ## Input range
 
@@ -53,22 +53,22 @@ Limits are those of the specification; a row that is unmet is listed in the proj
 |---|---|---|---|---|---|
 | Missing codes, 128-sample ramp at 100 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
 | Code decreases on the ramp at 100 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
-| Latency, sampling edge to valid word | at most 2 cycles | 1.125 cycles | 1.135 at slow_hot | extracted core | met |
-| Power in fast mode, with references and IREF | at most 12 mW at typical | 11.74 mW | 13.38 mW at fast_cold (no limit there) | extracted core | met |
+| Latency, sampling edge to valid word | at most 2 cycles | 1.625 cycles | 1.635 at slow_cold and slow_hot | extracted core | met |
+| Power in fast mode, with references and IREF | at most 12 mW at typical | 11.72 mW | 13.37 mW at fast_cold (no limit there) | extracted core | met |
 | Largest code error for static inputs | at most 1 code | 1 | 2 at slow_cold | extracted core | met at typical, unmet at slow_cold |
-| Worst untrimmed crossing error, 20 seeds | at most 0.75 LSB | 0.55 to 1.13 LSB a seed | typical only | extracted core | unmet |
-| Correction factor of the averaging, mean of 20 seeds | at least 1.2 | 1.221 | typical only | extracted core | met |
+| Worst untrimmed crossing error, 20 seeds | at most 0.75 LSB | 0.55 to 1.31 LSB a seed | typical only | extracted core | unmet |
+| Correction factor of the averaging, mean of 20 seeds | at least 1.2 | 1.204 | typical only | extracted core | met |
 | Missing codes and code decreases at 25 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
-| Supply current at 25 MS/s over 100 MS/s | at most 0.40 | 0.258 | 0.260 at slow_hot | extracted core | met |
+| Supply current at 25 MS/s over 100 MS/s | at most 0.40 | 0.258 | 0.260 at fast_cold and slow_hot | extracted core | met |
 | Track-and-hold settling time constant | at most 0.5 ns | 0.350 ns | 0.440 ns at slow_cold | schematic track-and-hold into the extracted core | met |
-| SNDR, 23 MHz at -0.5 dBFS, 100 MS/s, seeds 1 to 5 | at least 32 dB | 30.4 to 32.6 dB | 24.4 dB at slow_hot | model with mismatch | unmet |
-| Model codes equal to the transistors' on the ramp | at least 124 of 128 | 119 | typical only | model against the extracted core | unmet |
+| SNDR, 23 MHz at -0.5 dBFS, 100 MS/s, seeds 1 to 5 | at least 32 dB | 30.7 to 32.7 dB | 27.8 dB at slow_hot | model with mismatch | unmet |
+| Model codes equal to the transistors' on the ramp | at least 124 of 128 | 108 | typical only | model against the extracted core | unmet |
 | Largest code difference of the model on the ramp | at most 1 | 1 | typical only | model against the extracted core | met |
 | Encoder bench failures, reset unknowns, Verilator failures | 0 | 0, 0, 0 | one run | RTL | met |
-| Encoder setup slack at 100 MHz, 5 % derate | at least 0 ns | -1.08 ns | slow library corner | routed encoder | unmet |
+| Encoder setup slack at 100 MHz, 5 % derate | at least 0 ns | 2.58 ns | slow library corner | routed encoder | met |
 | Encoder hold slack, routing violations | at least 0 ns, 0 | 0.43 ns, 0 | fast library corner | routed encoder | met |
-| First conversion after a full-scale step against a settled one | at most 0.25 LSB (project) | 0.34 LSB | 1.51 LSB at slow_hot | extracted core | unmet |
-| Worst crossing error of the core with no mismatch | at most 0.07 LSB (project) | 0.102 LSB | 0.136 LSB at slow_hot | extracted core | unmet |
+| First conversion after a full-scale step against a settled one | at most 0.25 LSB (project) | 0.35 LSB | 1.01 LSB at slow_hot, no value at fast_cold | extracted core | unmet |
+| Worst crossing error of the core with no mismatch | at most 0.07 LSB (project) | 0.066 LSB | 0.101 LSB at slow_hot | extracted core | unmet |
 | Samples at 0.70 V, 0.50 V and 1.40 V that miss the clamp and flag | 0 (project) | 6 of 9 | typical only | extracted core | unmet |
 | Ramp at 150 MS/s, missing codes and decreases (stretch) | 0 | 0, 0 | typical only | extracted core | met |
 
@@ -76,11 +76,11 @@ The step error matters for fast inputs: a 23 MHz full-scale sine moves up to 46 
 
 ## Curves
 
-The DNL and INL come from a histogram of a slow ramp through the model, with the parameters of the block runs at typical and mismatch seed 1 (`make plots`): DNL -0.74 to +1.05 LSB and INL -0.58 to +0.81 LSB (end-point line), codes 1 to 62.
+The DNL and INL come from a histogram of a slow ramp through the model, with the parameters of the block runs at typical and mismatch seed 1 (`make plots`, with the parameters of the CI run's model_sndr): DNL -0.97 to +1.13 LSB and INL -1.50 to +0.92 LSB (end-point line), codes 1 to 62.
 
 ![DNL and INL from the model](model_linearity.png)
 
-SNDR against input frequency from the model at typical and slow_hot, mismatch seed 1, at 100 MS/s and -0.5 dBFS with 4096 coherent samples (`make plots`): 32.1 dB to 32.7 dB at typical and 28.8 dB to 29.4 dB at slow_hot from 1 MHz to 49 MHz. At 23 MHz the two curves read 32.63 dB and 29.16 dB, as the CI run's model_sndr does for seed 1.
+SNDR against input frequency from the model at typical and slow_hot, mismatch seed 1, at 100 MS/s and -0.5 dBFS with 4096 coherent samples (`make plots`): 30.9 dB to 31.4 dB at typical and 28.2 dB to 28.5 dB at slow_hot from 1 MHz to 49 MHz. At 23 MHz the two curves read 31.17 dB and 28.36 dB, as the CI run's model_sndr does for seed 1.
 
 ![SNDR against input frequency from the model](model_sndr.png)
 

@@ -33,3 +33,8 @@ So the track-and-hold and the ladder, once at 1.6 kohm, add little; the equalize
 ## Why the row is out of reach here
 
 The remaining memory falls with the development time constant, the diode-node capacitance over the diode gm at 0.4 It. Twice the diode current (common-mode sources at 5.3 It) halves it for about 0.5 mW, but the network's share of the crossing error goes as the diode's common-mode current over the folded current (doc/budget.md), so it would double from about 0.15 LSB sigma and push crossing_error, already unmet, further out; half the network gate area costs the same in mismatch. A longer hold phase would trade against the track-and-hold, whose 4 ns of tracking the 0.45 ns settling time constant at slow_cold needs for a full-scale step. The row stays in signoff/pending with its best figure.
+
+## After the comparator change
+
+The comparators now integrate from about 2 ns after the sampling edge (doc/attempts/model_sndr.md), so at the strobe their nodes have already moved apart by the integrated signal and the bench reads the network current into a comparator that is regenerating. The CI run of 64992ba reads 0.35 LSB at typical, 0.70 LSB at slow_cold and 1.01 LSB at slow_hot, with local slopes of 0.19 to 0.46 uA/LSB in place of 0.56 to 2.2, and at fast_cold `step_memory_post` refused a slope of 0.063 uA/LSB, so that corner gave no value. These figures are not comparable with the table above. The bench needs the core's outputs read over the comparators' window, or held at the comparators' level as the model's clocked sweep holds them, before the row can be judged again.
+
