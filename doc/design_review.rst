@@ -87,7 +87,8 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
      - The model carries the hold step against input, and takes its crossings at the strobe, from a
        clocked sweep of the track-and-hold and core (``benches/model/sweep.sp``); the hold step reads
        up to 5.5 mV near 0.87 V at typical.
-     - ``model_agree`` (119 of 128 samples against 124, doc/attempts/model_matches.md, pending).
+     - ``model_agree`` (108 of 128 samples against 124 in the CI run of 64992ba, 119 before the
+       comparator change; doc/attempts/model_matches.md, pending).
    * - 11
      - Inputs more than 8 LSB outside the span alias to in-range codes with no flag; a rail at 0.72 V
        reads 21.
@@ -113,7 +114,7 @@ testbench figure or test that covers it. A figure that is still unmet stays in `
        With about 1,100 devices a fast ramp takes 21 to 25 minutes a corner and a slow ramp 27 to 31, more
        than estimated; the transient runs with ``xtrtol=7``, because ngspice otherwise forces ``trtol=1``
        with XSPICE devices and the run time doubles. The sign-off run took 66 minutes on 8 cores then; with the
-       model benches and the four faults the whole ``.ci/run`` took 85 minutes (see R6).
+       model benches and the four faults the whole ``.ci/run`` took 104 minutes (see R6).
      - The CI run and the bench times in ``README.md``.
 
 Second review
@@ -215,7 +216,10 @@ step limits). The findings and what was done:
        longer rises during hold (held error 0.39 LSB at most, from 1.65). ``step_memory`` reads 1.37
        LSB at slow_cold and 1.50 at slow_hot on the extracted core, from 3.24 and 3.48 with the
        first equalizers; the rest sits in the hold-phase development of the folders and the network
-       (doc/attempts/step_memory.md).
+       (doc/attempts/step_memory.md). Since the comparators integrate from 2 ns after the sampling
+       edge the bench reads the network current into comparators that already regenerate, so its
+       figures (0.35, 0.70 and 1.01 LSB at typical, slow_cold and slow_hot, none at fast_cold) are not
+       comparable and the bench needs the outputs read over that window.
      - ``step_memory`` at every corner (pending), ``convert`` (first sample after each step); the
        model's memory term, measured by its clocked sweep (``model_sndr`` prints ``memory_fraction``).
    * - R5
@@ -230,15 +234,16 @@ step limits). The findings and what was done:
      - ``core_dc`` sweeps by a slow transient up and back (40 s a run in place of 7 minutes), the
        converter transients settle for fewer idle cycles with a bounded step, and every run prints its
        own CPU seconds as ``cpu_s``. With the model's block runs, model_agree and the four faults the
-       run is about 400 CPU minutes again and took 85 minutes on 8 cores, over the 75 allowed; the
-       model's block runs (112 CPU minutes) are the next place to save.
+       run is about 490 CPU minutes and took 104 minutes on 8 cores in the CI run of 64992ba (with one
+       more simulation beside it for the first hour), over the 75 allowed; the model's block runs
+       (149 CPU minutes) are the next place to save.
      - The CI run and the bench table in ``README.md``.
    * - R7
      - The encoder ORs the indices of every run end, so two run ends read far off.
      - medium
      - The encoder takes one run end, so a code with two run ends reads within one code of either.
        That logic needs about 4 ns at the slow library corner, so the word is registered on the
-       falling edge of CLK, the next strobe, which leaves 8 ns for it and a latency of about 1.6 cycles.
+       falling edge of CLK, the next strobe, which leaves 6.5 ns for it and a latency of about 1.6 cycles.
      - ``encoder_sim`` cases with two and three run ends, and ``tests/encoder_tb.sv`` in ``make test``;
        ``encoder_flow.setup_slack_ns`` and ``ramp_fast.latency_cycles``.
    * - R8

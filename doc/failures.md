@@ -212,3 +212,13 @@ Fix: the bistable pair is W=1 L=3, which puts the nodes near 0.95 V, and the com
 Cause: with the equalizer opening about 2 ns after the sampling edge it closes for 5 ns in place of 7.8 ns, and the W=0.5 switches (about 4 kohm on 0.35 pF) left part of the last decision on the nodes, so the fine comparator staircase, which starts close to the offset, read offsets up to 0.3 uA away from the coarse one and the model's block run stopped.
 Fix: equalizer switches of W=1.5, about 300 ohm.
 
+## step_memory without a value at fast_cold
+
+Cause: found by the CI run of 64992ba. Once the comparators integrate from about 2 ns after the sampling edge, their nodes have moved apart by the strobe, and step_memory reads the network current into a comparator that is already regenerating. The local slopes it reads fall from 0.56 to 2.2 uA/LSB to 0.19 to 0.46 uA/LSB, and at fast_cold `step_memory_post` refused a slope of 0.063 uA/LSB, so that corner gave no value.
+Fix: none yet. The bench must read the core's outputs over the comparators' window, or hold them at the comparators' level as the model's clocked sweep does. The row stays in signoff/pending.
+
+## Model sweep record refused the equalizer node
+
+Cause: the first clocked sweep that saved the comparator equalizer node named it `eq`, which ngspice parses as an operator in `v(eq)`, so the write failed and the run left no record. After a rename the node was also missing from the `linearize` list, so the vector did not reach the record.
+Fix: the sweep deck names the node `cmp_eq` and lists it in both `linearize` and `wrdata`.
+
