@@ -6,8 +6,8 @@ current_design encoder
 create_clock -name clk -period 10.0 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 
-# Start the comparator word 3.5 ns after the clock edge, which is the strobe: the SR latches
-# change up to about 2.5 ns after the strobe at the slow corners. They hold until the boost latch
+# Start the comparator word 3.5 ns after the clock edge, which is the strobe. Some SR latches
+# change more than 3.5 ns after the strobe, which this delay does not cover. They hold until the boost latch
 # fires at least 0.6 ns after the next strobe, so the earliest change comes 0.6 ns after the edge.
 # Their output inverters (0.84 um and 1.68 um) are a little stronger than inv_1.
 set comparator_inputs [get_ports {fine[*] coarse[*]}]

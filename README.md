@@ -142,7 +142,7 @@ The real-number model (`model/orrfoldsense_model.sv`) wraps the encoder RTL and 
 | slow corner | sky130_fd_sc_hd__ss_n40C_1v60 (colder is slower at this supply; it covers 1.62 V and -20 C) |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 (the kit has no fast library above 1.95 V) |
 | clock | ECLK, which rises on the falling edge of CLK (the strobe) |
-| input delay | 3.5 ns at most and 0.6 ns at least after ECLK for the comparator word, so the logic before the register has 6.5 ns |
+| input delay | 3.5 ns at most and 0.6 ns at least after ECLK for the comparator word, so the logic before the register has 6.5 ns; some comparator outputs change later than 3.5 ns, which the flow does not time |
 | die | 6168 um2 (about 78.5 um x 78.5 um) at a core utilization of 40 % (the run of `scripts/encoder_flow.sh` on the encoder as built) |
 | cells | 405 after floorplan (8 flip-flops), in that same run |
 

@@ -37,6 +37,8 @@ The bias lines carry tens of picofarads, so a change of SPEED takes time to sett
 
 Codes are therefore not valid for about 1.3 us after SPEED rises, and the current settles within about 3.2 us either way.
 
+After VDD and IREF come up, the bias lines charge from zero as after a change of SPEED, and until they settle the code is wrong for some microseconds. The power-up time is not characterized.
+
 ## Input range
 
 The code is k for 0.8 V + k LSB <= VIN < 0.8 V + (k + 1) LSB, with 1 LSB = 7.8125 mV. Below 0.8 V the code reads 0 with UNDER high, and above 1.3 V it reads 63 with OVER high. Outside the span the three coarse comparators cannot tell a fold apart, so an input more than a few LSB outside aliases to an in-range code with no flag. At typical (`range_test` and single transistor runs with the extracted core) the flags hold from about 0.745 V to 1.35 V: 0.74 V and 0.745 V read 0 with UNDER, 1.35 V reads 63 with OVER, while 1.355 V and 1.36 V read 40 and 0.70 V reads 19. Beyond the span the network outputs can also sink more than the comparators' sources give, so the fine comparators may keep the previous code for several samples (0.50 V reads 0 with UNDER after a low input, 14 after 1.40 V). Keep the input within 0.745 V to 1.35 V; the corners were not run for this range.
@@ -71,6 +73,8 @@ Limits are those of the specification; a row that is unmet is listed in the proj
 | Worst crossing error of the core with no mismatch | at most 0.07 LSB (project) | 0.066 LSB | 0.101 LSB at slow_hot | extracted core | unmet |
 | Samples at 0.70 V, 0.50 V and 1.40 V that miss the clamp and flag | 0 (project) | 6 of 9 | typical only | extracted core | unmet |
 | Ramp at 150 MS/s, missing codes and decreases (stretch) | 0 | 0, 0 | typical only | extracted core | met |
+
+At ss, 1.98 V and -20 C, inside the supply and temperature ranges, the first samples after a large downward step read up to 10 codes off (schematic core, run outside CI, listed in signoff/pending).
 
 The step error matters for fast inputs: a 23 MHz full-scale sine moves up to 46 LSB between samples, and at the slow corners the first sample after a full-scale step can read one or two codes toward the previous input. The model carries this as its memory term.
 
