@@ -10,7 +10,7 @@ RTL := rtl/encoder.sv
 COSIM := rtl/encoder_cosim.sv
 MODEL := model/orrfoldsense_model.sv model/model_tb.sv
 
-.PHONY: all build test demo signoff budget crossed speed-change layout layout-plot plots encoder-flow encoder-sim clean
+.PHONY: all build test demo signoff budget crossed speed-change slow-steps layout layout-plot plots encoder-flow encoder-sim clean
 
 all: build
 
@@ -70,6 +70,14 @@ speed-change: build
 	{ cat signoff/orrfoldsense.toml; printf '\n[[bench]]\nname = "speed_change"\ndeck = "benches/speed_change.sp"\npost = "python3 benches/speed_change_post.py"\nminutes = 120\n'; } > build/scratch/speed_change.toml
 	$(SIGNOFF) sim build/scratch/speed_change.toml speed_change --corner typical
 	@grep -h 'speed_change_post:\| = ' $(SPEED_CHANGE_RUN)/post.log
+
+# Convert after large downward steps at 25 MS/s at the four corners (not part of CI)
+SLOW_STEPS_RUN := build/signoff/slow_steps.sim.slow_steps/spec/slow_steps
+slow-steps: build
+	@mkdir -p build/scratch
+	{ cat signoff/orrfoldsense.toml; printf '\n[[bench]]\nname = "slow_steps"\ndeck = "benches/slow_steps.sp"\npost = "python3 benches/codes_post.py"\n'; } > build/scratch/slow_steps.toml
+	$(SIGNOFF) sim build/scratch/slow_steps.toml slow_steps --corner typical,slow_cold,slow_hot,fast_cold -j 4
+	@grep -H 'codes_post: input' $(SLOW_STEPS_RUN)/*/post.log
 
 # Draw the core from the kit's device generators
 layout: build/layout/core.gds

@@ -30,7 +30,7 @@ RVIN VINS VIN 50
 
 * blocks
 XLADDER T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 0 ladder
-XBIAS IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VDD 0 bias
+XBIAS IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VCL VDD 0 bias
 XCORE VIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 AVG_EN FEQ FEQB NBT PCM PCAS
 + O0P O0N O1P O1N O2P O2N O3P O3N O4P O4N O5P O5N O6P O6N O7P O7N O8P O8N O9P O9N O10P O10N O11P O11N O12P O12N O13P O13N O14P O14N O15P O15N VDD 0 core
 
@@ -69,22 +69,22 @@ VO15P C15P O15P 0
 VO15N C15N O15N 0
 
 * comparators as loads
-XCMP0 C0P C0N EQ EQB BOOST PICC OUT0 VDD 0 comparator
-XCMP1 C1P C1N EQ EQB BOOST PICC OUT1 VDD 0 comparator
-XCMP2 C2P C2N EQ EQB BOOST PICC OUT2 VDD 0 comparator
-XCMP3 C3P C3N EQ EQB BOOST PICC OUT3 VDD 0 comparator
-XCMP4 C4P C4N EQ EQB BOOST PICC OUT4 VDD 0 comparator
-XCMP5 C5P C5N EQ EQB BOOST PICC OUT5 VDD 0 comparator
-XCMP6 C6P C6N EQ EQB BOOST PICC OUT6 VDD 0 comparator
-XCMP7 C7P C7N EQ EQB BOOST PICC OUT7 VDD 0 comparator
-XCMP8 C8P C8N EQ EQB BOOST PICC OUT8 VDD 0 comparator
-XCMP9 C9P C9N EQ EQB BOOST PICC OUT9 VDD 0 comparator
-XCMP10 C10P C10N EQ EQB BOOST PICC OUT10 VDD 0 comparator
-XCMP11 C11P C11N EQ EQB BOOST PICC OUT11 VDD 0 comparator
-XCMP12 C12P C12N EQ EQB BOOST PICC OUT12 VDD 0 comparator
-XCMP13 C13P C13N EQ EQB BOOST PICC OUT13 VDD 0 comparator
-XCMP14 C14P C14N EQ EQB BOOST PICC OUT14 VDD 0 comparator
-XCMP15 C15P C15N EQ EQB BOOST PICC OUT15 VDD 0 comparator
+XCMP0 C0P C0N EQ EQB BOOST PICC VCL OUT0 VDD 0 comparator
+XCMP1 C1P C1N EQ EQB BOOST PICC VCL OUT1 VDD 0 comparator
+XCMP2 C2P C2N EQ EQB BOOST PICC VCL OUT2 VDD 0 comparator
+XCMP3 C3P C3N EQ EQB BOOST PICC VCL OUT3 VDD 0 comparator
+XCMP4 C4P C4N EQ EQB BOOST PICC VCL OUT4 VDD 0 comparator
+XCMP5 C5P C5N EQ EQB BOOST PICC VCL OUT5 VDD 0 comparator
+XCMP6 C6P C6N EQ EQB BOOST PICC VCL OUT6 VDD 0 comparator
+XCMP7 C7P C7N EQ EQB BOOST PICC VCL OUT7 VDD 0 comparator
+XCMP8 C8P C8N EQ EQB BOOST PICC VCL OUT8 VDD 0 comparator
+XCMP9 C9P C9N EQ EQB BOOST PICC VCL OUT9 VDD 0 comparator
+XCMP10 C10P C10N EQ EQB BOOST PICC VCL OUT10 VDD 0 comparator
+XCMP11 C11P C11N EQ EQB BOOST PICC VCL OUT11 VDD 0 comparator
+XCMP12 C12P C12N EQ EQB BOOST PICC VCL OUT12 VDD 0 comparator
+XCMP13 C13P C13N EQ EQB BOOST PICC VCL OUT13 VDD 0 comparator
+XCMP14 C14P C14N EQ EQB BOOST PICC VCL OUT14 VDD 0 comparator
+XCMP15 C15P C15N EQ EQB BOOST PICC VCL OUT15 VDD 0 comparator
 
 * The SR output latches hold their state with both inputs low, and a solver that starts them
 * half way falls back to gmin stepping; each is started in one state (1.8 V is only a guess).

@@ -45,7 +45,7 @@ Rin vin_src vin 50
 
 * clocks and bias
 Xclockgen clk speed trk trkb eclk eq eqb boost feq feqb vdd 0 clockgen
-Xbias iref speed avg_en nbt picc piccc pcm pcas vdd 0 bias
+Xbias iref speed avg_en nbt picc piccc pcm pcas VCL vdd 0 bias
 
 * track-and-hold
 Xth vin vh trk trkb vdd 0 th
@@ -97,27 +97,27 @@ VO15P p15p o15p 0
 VO15N p15n o15n 0
 
 * fine comparators
-Xfine0 p0p p0n eq eqb boost picc fine0 vdd 0 comparator
-Xfine1 p1p p1n eq eqb boost picc fine1 vdd 0 comparator
-Xfine2 p2p p2n eq eqb boost picc fine2 vdd 0 comparator
-Xfine3 p3p p3n eq eqb boost picc fine3 vdd 0 comparator
-Xfine4 p4p p4n eq eqb boost picc fine4 vdd 0 comparator
-Xfine5 p5p p5n eq eqb boost picc fine5 vdd 0 comparator
-Xfine6 p6p p6n eq eqb boost picc fine6 vdd 0 comparator
-Xfine7 p7p p7n eq eqb boost picc fine7 vdd 0 comparator
-Xfine8 p8p p8n eq eqb boost picc fine8 vdd 0 comparator
-Xfine9 p9p p9n eq eqb boost picc fine9 vdd 0 comparator
-Xfine10 p10p p10n eq eqb boost picc fine10 vdd 0 comparator
-Xfine11 p11p p11n eq eqb boost picc fine11 vdd 0 comparator
-Xfine12 p12p p12n eq eqb boost picc fine12 vdd 0 comparator
-Xfine13 p13p p13n eq eqb boost picc fine13 vdd 0 comparator
-Xfine14 p14p p14n eq eqb boost picc fine14 vdd 0 comparator
-Xfine15 p15p p15n eq eqb boost picc fine15 vdd 0 comparator
+Xfine0 p0p p0n eq eqb boost picc VCL fine0 vdd 0 comparator
+Xfine1 p1p p1n eq eqb boost picc VCL fine1 vdd 0 comparator
+Xfine2 p2p p2n eq eqb boost picc VCL fine2 vdd 0 comparator
+Xfine3 p3p p3n eq eqb boost picc VCL fine3 vdd 0 comparator
+Xfine4 p4p p4n eq eqb boost picc VCL fine4 vdd 0 comparator
+Xfine5 p5p p5n eq eqb boost picc VCL fine5 vdd 0 comparator
+Xfine6 p6p p6n eq eqb boost picc VCL fine6 vdd 0 comparator
+Xfine7 p7p p7n eq eqb boost picc VCL fine7 vdd 0 comparator
+Xfine8 p8p p8n eq eqb boost picc VCL fine8 vdd 0 comparator
+Xfine9 p9p p9n eq eqb boost picc VCL fine9 vdd 0 comparator
+Xfine10 p10p p10n eq eqb boost picc VCL fine10 vdd 0 comparator
+Xfine11 p11p p11n eq eqb boost picc VCL fine11 vdd 0 comparator
+Xfine12 p12p p12n eq eqb boost picc VCL fine12 vdd 0 comparator
+Xfine13 p13p p13n eq eqb boost picc VCL fine13 vdd 0 comparator
+Xfine14 p14p p14n eq eqb boost picc VCL fine14 vdd 0 comparator
+Xfine15 p15p p15n eq eqb boost picc VCL fine15 vdd 0 comparator
 
 * coarse comparators
-Xcoarse_cmp0 c0p c0n eq eqb boost piccc coarse0 vdd 0 comparator
-Xcoarse_cmp1 c1p c1n eq eqb boost piccc coarse1 vdd 0 comparator
-Xcoarse_cmp2 c2p c2n eq eqb boost piccc coarse2 vdd 0 comparator
+Xcoarse_cmp0 c0p c0n eq eqb boost piccc VCL coarse0 vdd 0 comparator
+Xcoarse_cmp1 c1p c1n eq eqb boost piccc VCL coarse1 vdd 0 comparator
+Xcoarse_cmp2 c2p c2n eq eqb boost piccc VCL coarse2 vdd 0 comparator
 
 * comparator output and encoder clock loads, as in adc_analog
 Cw_fine0 fine0 0 5f

@@ -30,7 +30,7 @@ Xth vin_th vh trk trkb vdd 0 th
 Xladder vrefb
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + vreft 0 ladder
-Xbias iref speed avg_en nbt picc piccc pcm pcas vdd 0 bias
+Xbias iref speed avg_en nbt picc piccc pcm pcas vcl vdd 0 bias
 Xcore vh vrefb
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + avg_en feq feqb nbt pcm pcas

@@ -7,7 +7,7 @@
 
 * clocks and bias
 Xclockgen CLK SPEED TRK TRKB ECLK EQ EQB BOOST FEQ FEQB VDD VSS clockgen
-Xbias IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VDD VSS bias
+Xbias IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VCL VDD VSS bias
 
 * track-and-hold
 Xth VIN VH TRK TRKB VDD VSS th
@@ -25,27 +25,27 @@ Xcoarse1 VH T16 NBT C1P C1N VDD VSS coarse_pair
 Xcoarse2 VH T20 NBT C2P C2N VDD VSS coarse_pair
 
 * fine comparators
-Xfine0 O0P O0N EQ EQB BOOST PICC FINE0 VDD VSS comparator
-Xfine1 O1P O1N EQ EQB BOOST PICC FINE1 VDD VSS comparator
-Xfine2 O2P O2N EQ EQB BOOST PICC FINE2 VDD VSS comparator
-Xfine3 O3P O3N EQ EQB BOOST PICC FINE3 VDD VSS comparator
-Xfine4 O4P O4N EQ EQB BOOST PICC FINE4 VDD VSS comparator
-Xfine5 O5P O5N EQ EQB BOOST PICC FINE5 VDD VSS comparator
-Xfine6 O6P O6N EQ EQB BOOST PICC FINE6 VDD VSS comparator
-Xfine7 O7P O7N EQ EQB BOOST PICC FINE7 VDD VSS comparator
-Xfine8 O8P O8N EQ EQB BOOST PICC FINE8 VDD VSS comparator
-Xfine9 O9P O9N EQ EQB BOOST PICC FINE9 VDD VSS comparator
-Xfine10 O10P O10N EQ EQB BOOST PICC FINE10 VDD VSS comparator
-Xfine11 O11P O11N EQ EQB BOOST PICC FINE11 VDD VSS comparator
-Xfine12 O12P O12N EQ EQB BOOST PICC FINE12 VDD VSS comparator
-Xfine13 O13P O13N EQ EQB BOOST PICC FINE13 VDD VSS comparator
-Xfine14 O14P O14N EQ EQB BOOST PICC FINE14 VDD VSS comparator
-Xfine15 O15P O15N EQ EQB BOOST PICC FINE15 VDD VSS comparator
+Xfine0 O0P O0N EQ EQB BOOST PICC VCL FINE0 VDD VSS comparator
+Xfine1 O1P O1N EQ EQB BOOST PICC VCL FINE1 VDD VSS comparator
+Xfine2 O2P O2N EQ EQB BOOST PICC VCL FINE2 VDD VSS comparator
+Xfine3 O3P O3N EQ EQB BOOST PICC VCL FINE3 VDD VSS comparator
+Xfine4 O4P O4N EQ EQB BOOST PICC VCL FINE4 VDD VSS comparator
+Xfine5 O5P O5N EQ EQB BOOST PICC VCL FINE5 VDD VSS comparator
+Xfine6 O6P O6N EQ EQB BOOST PICC VCL FINE6 VDD VSS comparator
+Xfine7 O7P O7N EQ EQB BOOST PICC VCL FINE7 VDD VSS comparator
+Xfine8 O8P O8N EQ EQB BOOST PICC VCL FINE8 VDD VSS comparator
+Xfine9 O9P O9N EQ EQB BOOST PICC VCL FINE9 VDD VSS comparator
+Xfine10 O10P O10N EQ EQB BOOST PICC VCL FINE10 VDD VSS comparator
+Xfine11 O11P O11N EQ EQB BOOST PICC VCL FINE11 VDD VSS comparator
+Xfine12 O12P O12N EQ EQB BOOST PICC VCL FINE12 VDD VSS comparator
+Xfine13 O13P O13N EQ EQB BOOST PICC VCL FINE13 VDD VSS comparator
+Xfine14 O14P O14N EQ EQB BOOST PICC VCL FINE14 VDD VSS comparator
+Xfine15 O15P O15N EQ EQB BOOST PICC VCL FINE15 VDD VSS comparator
 
 * coarse comparators
-Xcoarse_cmp0 C0P C0N EQ EQB BOOST PICCC COARSE0 VDD VSS comparator
-Xcoarse_cmp1 C1P C1N EQ EQB BOOST PICCC COARSE1 VDD VSS comparator
-Xcoarse_cmp2 C2P C2N EQ EQB BOOST PICCC COARSE2 VDD VSS comparator
+Xcoarse_cmp0 C0P C0N EQ EQB BOOST PICCC VCL COARSE0 VDD VSS comparator
+Xcoarse_cmp1 C1P C1N EQ EQB BOOST PICCC VCL COARSE1 VDD VSS comparator
+Xcoarse_cmp2 C2P C2N EQ EQB BOOST PICCC VCL COARSE2 VDD VSS comparator
 
 * estimated wire loads
 Cw_FINE0 FINE0 VSS 5f

@@ -1,6 +1,6 @@
 * Bias
 
-.subckt bias IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VDD VSS
+.subckt bias IREF SPEED AVG_EN NBT PICC PICCC PCM PCAS VCL VDD VSS
 
 * reference input
 XR0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=13.333 L=4 ad=3.8666 as=3.8666 pd=27.246 ps=27.246  ; 20 uA at 1.5 uA/um
@@ -53,5 +53,14 @@ XP2 PICC PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 
 XN9 PICCC ZIC VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2.1 mult=20 m=20 ad=0.1305 as=0.1305 pd=1.48 ps=1.48  ; 20 units, one output side
 XN10 PICCC NBT VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; 6.75 uA above the output common mode
 XP9 PICCC PICCC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* comparator common-mode floor
+* The surplus current through a replica of the comparator follower over eight bistable devices
+* in parallel sets VCL, so the floor sits below the rest level of the equalized nodes and follows
+* SPEED, process and temperature with it.
+XP10 VCL PB VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=2 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; 6.75 uA fast, a quarter slow
+XN11 VCL VCL VCLM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; the comparator follower
+XN12 VCLM VCLM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; eight bistable devices in parallel
+XDCL VSS VCL VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; holds VCL against the followers' gate kick
 
 .ends bias

@@ -1,6 +1,6 @@
 * Regenerative current comparator
 
-.subckt comparator INP INN EQ EQB BOOST PICC OUT VDD VSS
+.subckt comparator INP INN EQ EQB BOOST PICC VCL OUT VDD VSS
 
 * input current sources
 XICCP INP PICC VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; the geometry of the bias ICC diode, 160 um2 at Vdsat 0.3 V for about 0.09 uA of sigma; each side sources the core output common mode plus 6.75 uA
@@ -16,6 +16,16 @@ XEQN1 INP EQ INN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 
 XEQN2 INN EQ INP VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XEQP1 INP EQB INN VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XEQP2 INN EQB INP VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* common-mode floor
+* While the nodes equalize, a follower from VCL keeps them from falling more than about 0.15 V
+* (slow mode) to 0.3 V (fast mode) under their rest level. After a full-scale downward step the
+* network outputs sink more than the ICC sources give for tens of nanoseconds, and without the
+* floor the nodes fell to about 0.3 V, where the boost latch pair hardly conducts, so the SR latch
+* kept the previous sample.
+XCLF CLX VCL VDD VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; the bias replica's geometry; sources a few uA with little more Vgs
+XCLP INP EQ CLX VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; one switch a node, so both nodes carry the same junction
+XCLN INN EQ CLX VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost latch input pair
 * The boost latch fires about 0.85 ns after the strobe, when the nodes have integrated the

@@ -13,7 +13,7 @@ Rclk clk_src clk 50
 
 * clocks and bias
 Xclockgen clk speed trk trkb eclk eq eqb boost feq feqb vdd 0 clockgen
-Xbias iref speed avg_en nbt picc piccc pcm pcas vdd 0 bias
+Xbias iref speed avg_en nbt picc piccc pcm pcas VCL vdd 0 bias
 
 * Differential input staircase (uA), one step a cycle 1 ns after the sampling edge, from
 * stair_low after a few cycles that settle the bias, about each comparator's own centre; each common mode is that of
@@ -102,25 +102,25 @@ CM2P G2P 0 40f
 CM2N G2N 0 40f
 
 * comparators
-XF0 F0P F0N EQ EQB BOOST PICC OUT0 VDD 0 comparator
-XF1 F1P F1N EQ EQB BOOST PICC OUT1 VDD 0 comparator
-XF2 F2P F2N EQ EQB BOOST PICC OUT2 VDD 0 comparator
-XF3 F3P F3N EQ EQB BOOST PICC OUT3 VDD 0 comparator
-XF4 F4P F4N EQ EQB BOOST PICC OUT4 VDD 0 comparator
-XF5 F5P F5N EQ EQB BOOST PICC OUT5 VDD 0 comparator
-XF6 F6P F6N EQ EQB BOOST PICC OUT6 VDD 0 comparator
-XF7 F7P F7N EQ EQB BOOST PICC OUT7 VDD 0 comparator
-XF8 F8P F8N EQ EQB BOOST PICC OUT8 VDD 0 comparator
-XF9 F9P F9N EQ EQB BOOST PICC OUT9 VDD 0 comparator
-XF10 F10P F10N EQ EQB BOOST PICC OUT10 VDD 0 comparator
-XF11 F11P F11N EQ EQB BOOST PICC OUT11 VDD 0 comparator
-XF12 F12P F12N EQ EQB BOOST PICC OUT12 VDD 0 comparator
-XF13 F13P F13N EQ EQB BOOST PICC OUT13 VDD 0 comparator
-XF14 F14P F14N EQ EQB BOOST PICC OUT14 VDD 0 comparator
-XF15 F15P F15N EQ EQB BOOST PICC OUT15 VDD 0 comparator
-XG0 G0P G0N EQ EQB BOOST PICCC OUT16 VDD 0 comparator
-XG1 G1P G1N EQ EQB BOOST PICCC OUT17 VDD 0 comparator
-XG2 G2P G2N EQ EQB BOOST PICCC OUT18 VDD 0 comparator
+XF0 F0P F0N EQ EQB BOOST PICC VCL OUT0 VDD 0 comparator
+XF1 F1P F1N EQ EQB BOOST PICC VCL OUT1 VDD 0 comparator
+XF2 F2P F2N EQ EQB BOOST PICC VCL OUT2 VDD 0 comparator
+XF3 F3P F3N EQ EQB BOOST PICC VCL OUT3 VDD 0 comparator
+XF4 F4P F4N EQ EQB BOOST PICC VCL OUT4 VDD 0 comparator
+XF5 F5P F5N EQ EQB BOOST PICC VCL OUT5 VDD 0 comparator
+XF6 F6P F6N EQ EQB BOOST PICC VCL OUT6 VDD 0 comparator
+XF7 F7P F7N EQ EQB BOOST PICC VCL OUT7 VDD 0 comparator
+XF8 F8P F8N EQ EQB BOOST PICC VCL OUT8 VDD 0 comparator
+XF9 F9P F9N EQ EQB BOOST PICC VCL OUT9 VDD 0 comparator
+XF10 F10P F10N EQ EQB BOOST PICC VCL OUT10 VDD 0 comparator
+XF11 F11P F11N EQ EQB BOOST PICC VCL OUT11 VDD 0 comparator
+XF12 F12P F12N EQ EQB BOOST PICC VCL OUT12 VDD 0 comparator
+XF13 F13P F13N EQ EQB BOOST PICC VCL OUT13 VDD 0 comparator
+XF14 F14P F14N EQ EQB BOOST PICC VCL OUT14 VDD 0 comparator
+XF15 F15P F15N EQ EQB BOOST PICC VCL OUT15 VDD 0 comparator
+XG0 G0P G0N EQ EQB BOOST PICCC VCL OUT16 VDD 0 comparator
+XG1 G1P G1N EQ EQB BOOST PICCC VCL OUT17 VDD 0 comparator
+XG2 G2P G2N EQ EQB BOOST PICCC VCL OUT18 VDD 0 comparator
 
 * output wire loads, as in adc_analog
 CW0 OUT0 0 5f

@@ -76,7 +76,7 @@ Rin vin_src vin 50
 
 * clocks and bias
 Xclockgen clk speed trk trkb eclk cmp_eq eqb boost feq feqb vdd 0 clockgen
-Xbias iref speed avg_en nbt picc piccc pcm pcas vdd 0 bias
+Xbias iref speed avg_en nbt picc piccc pcm pcas VCL vdd 0 bias
 
 * track-and-hold, ladder, core and coarse pairs
 Xth vin vh trk trkb vdd 0 th

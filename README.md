@@ -18,8 +18,8 @@ VREFT, VREFB -> ladder -> folder and coarse taps     IREF, SPEED -> bias     CLK
 | ladder | `cells/ladder.spice` | 32 res_high_po segments of 31.25 mV from 0.55 V to 1.55 V, 1.6 kohm in all |
 | core | `cells/core.spice` | four folders (`cells/folder.spice`, pairs of 20 um2 a device, It = 84 uA, a 0.5 It floor under each cascode) and the network (`cells/network.spice`), both with equalizers that short their differential nodes while the track-and-hold tracks; drawn by `layout/core.tcl` (below) |
 | coarse_pair | `cells/coarse_pair.spice` | lvt pair with folded cascode output at 16, 32 and 48 LSB |
-| comparator | `cells/comparator.spice` | regenerative current comparator with ICC sources, equalizer, boost latch and SR latch |
-| bias | `cells/bias.spice` | mirrors from IREF, SPEED selects full or quarter current, replicas for the common-mode sources and for the fine and coarse comparator ICC gates (the fine one follows AVG_EN) |
+| comparator | `cells/comparator.spice` | regenerative current comparator with ICC sources, equalizer, a common-mode floor while it equalizes, boost latch and SR latch |
+| bias | `cells/bias.spice` | mirrors from IREF, SPEED selects full or quarter current, replicas for the common-mode sources, for the fine and coarse comparator ICC gates (the fine one follows AVG_EN) and for the comparators' common-mode floor (VCL) |
 | clockgen | `cells/clockgen.spice` | track, equalize, boost and encoder clocks from CLK |
 | encoder | `rtl/encoder.sv` | bubble correction, one graded run end for the fine position, coarse-fine synchronization, one register stage; placed and routed on sky130_fd_sc_hd by `scripts/encoder_flow.sh` |
 | model | `model/orrfoldsense_model.sv` | real-number SystemVerilog model around the encoder RTL, with its parameters from block runs (`model/blocks.py`) |

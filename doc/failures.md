@@ -155,7 +155,12 @@ Fix: the common-mode sources give 5.4 It and a floor sink of 0.5 It (a half tail
 ## Comparators undecided after a downward step at ss, 1.98 V, -20 C
 
 Cause: found by the crossed-corner run of convert (schematic core, doc/crossed_corners.md). After a full-scale downward step the pair source nodes fall at It over their capacitance, the folding nodes pass the sources' surplus through the cascodes, and the network diodes' common mode is still high at the strobe; the network outputs then sink more than the comparators' ICC sources give, the comparator inputs sit near 0.45 V in place of 0.68 V, the boost latch does not decide, and the first sample keeps the previous state (codes 6, 10 and 14 read 0, 0 and 19).
-Fix: none yet; listed in signoff/pending as crossed_slow_cold_high.
+Fix: the common-mode floor of the next note; convert at that corner reads within one code.
+
+## Comparators undecided after a downward step at 25 MS/s
+
+Cause: the same mechanism at a locked corner. At slow_cold in slow mode (quarter currents, 40 ns clock) the steps from code 56 to 8, 60 to 4 and 63 to 10 read 0 with UNDER on the first sample and the right code only on the second or third, and the latency marker of ramp_slow read 3.53 cycles. A transient with the comparator nodes saved showed their common mode at 0.25 V to 0.45 V for several samples after each of these steps, against 0.73 V when the same input is held. Nothing set that level while the nodes equalized, so only the ICC surplus of about 1.7 uA recharged them, about 60 ns for 0.5 V on their capacitance.
+Fix: while EQ is high, an lvt follower in each comparator holds both nodes no lower than a level that the bias sets from a replica (VCL: the surplus current through a follower replica over eight bistable devices in parallel). The nodes then start each integration above about 0.55 V in slow mode at slow_cold, every first sample of those steps reads within one code at the four corners (`make slow-steps`), and the marker reads 1.53 cycles at slow_cold (row slow_latency).
 
 ## Codes held over from the previous input beyond the span
 
