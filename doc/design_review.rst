@@ -312,3 +312,110 @@ Review of the revised plan
      - high
      - See R6.
      - The CI run and the bench table in ``README.md``.
+
+Review of the built converter
+-----------------------------
+
+The converter with its core drawn and extracted was reviewed by reading its netlists, attempts and
+figures and by probes of its own benches: a transient of the step from code 50 to code 14 at slow_cold
+with the comparator, network and folder nodes saved, static conversion of other inputs, a reset during
+conversion and core_dc on six more seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - V1
+     - Nothing set the comparator nodes' level while they equalized. After large downward steps it fell
+       to 0.25 V to 0.45 V, and at 25 MS/s and slow_cold the first samples kept the previous word.
+     - high
+     - A follower in each comparator holds the equalized nodes above a replica level (VCL) from the
+       bias; the first sample reads within one code.
+     - ``slow_latency`` (``ramp_slow``), ``function_crossed`` (``signoff/crossed.toml``),
+       ``make slow-steps``; ``step_memory`` and ``convert``.
+   * - V2
+     - ``step_memory`` reads the network current at the strobe, but the comparators integrate from
+       about 2 ns after the sampling edge, so at fast_cold it gives no value.
+     - high
+     - Not done yet: the bench still reads the current at the strobe.
+     - ``step_memory`` (pending).
+   * - V3
+     - ``model_sndr`` misses 32 dB at every corner but slow_cold, most at slow_hot, where the comparator
+       offsets weigh about 0.45 LSB on the integrated slope.
+     - high
+     - Comparator nodes near 0.95 V and integration from about 2 ns after the sampling edge (offsets
+       from about 0.7 to 0.25 uA rms at slow_hot); three attempts recorded.
+     - ``model_sndr`` (pending, ``doc/attempts/model_sndr.md``).
+   * - V4
+     - The whole ``.ci/run`` took 104 minutes against 75.
+     - high
+     - Not done yet; the README names the benches where the time goes.
+     - The CI run and the bench table in ``README.md``.
+   * - V5
+     - Settled codes read one high on inputs well inside their code at typical, and the P and N output
+       nets differ by up to 10 fF of wiring.
+     - high
+     - In part: the model's comparator run loads each input with its own net's extracted wiring. The
+       routes are not balanced yet.
+     - ``convert`` at typical; ``model_agree`` (pending).
+   * - V6
+     - After SPEED rises the codes are wrong for about 1.25 us.
+     - medium
+     - Not done yet; the datasheet states the recovery time.
+     - ``make speed-change``, recorded in the datasheet.
+   * - V7
+     - The correction factor sat at 1.204 against 1.2 on the extracted core, and any change to the
+       devices moves it; the specification states it on the schematic.
+     - low
+     - ``signoff/schematic.toml`` holds the schematic figure; three attempts recorded.
+     - ``correction_factor`` and ``correction_factor_schematic`` (pending,
+       ``doc/attempts/correction_factor.md``).
+
+Review of the plan revised after the built converter
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - W1
+     - At slow_hot the pairs alone take 0.135 of the 0.205 LSB squared that 32 dB leaves, so the row is
+       expected out of reach there.
+     - high
+     - Not done yet: the pairs-only ``model_sndr`` run at slow_hot has not been made.
+     - ``model_sndr`` (pending).
+   * - W2
+     - The ICC and bistable pairs give about 0.16 uA of offset, which no slope gain removes.
+     - high
+     - Comparator offsets split by device group at slow_hot (``doc/attempts/model_sndr.md``); the ICC
+       and bistable pairs are not yet resized to the 0.05 and 0.04 uA budget.
+     - The comparator block runs of ``model_sndr``.
+   * - W3
+     - The bistable pair regenerates until EQ closes, so the nodes swing rail to rail and their charge
+       is left to the ICC surplus.
+     - high
+     - In part: the common-mode floor of V1 restores the nodes while they equalize. The BOOST-gated
+       switch that stops the swing is not built.
+     - ``step_memory``; ``make slow-steps``.
+   * - W4
+     - ``step_memory`` compares with a reference taken at most four samples after the step.
+     - medium
+     - In part: the bench prints the drift between the last two reference samples of each target
+       (``settled_drift_lsb``, up to 0.04 LSB at slow_cold in the CI run of 64992ba) but does not
+       fail on it.
+     - ``step_memory`` (pending).
+   * - W5
+     - The benches other than ``model_sndr`` already come to about 330 CPU minutes.
+     - medium
+     - Not done yet; each bench's CPU minutes are in the README.
+     - The CI run and the bench table in ``README.md``.
