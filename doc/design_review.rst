@@ -354,7 +354,10 @@ conversion and core_dc on six more seeds.
    * - V4
      - The whole ``.ci/run`` took 104 minutes against 75.
      - high
-     - Not done yet; the README names the benches where the time goes.
+     - The short configurations run beside the converter's. The CI run of 76d72cc took 48 minutes and
+       about 270 CPU minutes, half the CPU time of the earlier run; ramp_fast alone at typical took 491
+       CPU seconds before the comparator floor and 520 after it, so most of that difference lies in the
+       earlier run's machine or load.
      - The CI run and the bench table in ``README.md``.
    * - V5
      - Settled codes read one high on inputs well inside their code at typical, and the P and N output
@@ -417,5 +420,6 @@ Review of the plan revised after the built converter
    * - W5
      - The benches other than ``model_sndr`` already come to about 330 CPU minutes.
      - medium
-     - Not done yet; each bench's CPU minutes are in the README.
+     - No bench was cut; in the CI run of 76d72cc the benches other than ``model_sndr`` took about
+       195 CPU minutes and all of them about 270.
      - The CI run and the bench table in ``README.md``.

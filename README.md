@@ -27,7 +27,7 @@ VREFT, VREFB -> ladder -> folder and coarse taps     IREF, SPEED -> bias     CLK
 
 ## Results
 
-The core in every converter bench, in core_dc and in the model's block runs is the extracted layout (capacitance only, fingers joined again); every other block is its schematic. The figures come from the `.ci/run` on a clean clone of commit 64992ba (`signoff run signoff/orrfoldsense.toml`) unless a line names another run; `signoff sim` runs name their bench and corner. The locked corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C), slow_hot (ss, 1.62 V, 100 C, high R and C) and fast_cold (ff, 1.98 V, -20 C, low R and C); core_dc runs 20 fixed mismatch seeds at typical and model_sndr seeds 1 to 5 at every corner. The encoder runs as RTL in `d_cosim`, so no figure counts its supply current. A row marked unmet is listed in `signoff/pending` with its reason. The crossed corners, run once outside CI, are in [doc/crossed_corners.md](doc/crossed_corners.md), and doc/datasheet.md gives the converter's figures for its user.
+The core in every converter bench, in core_dc and in the model's block runs of signoff/orrfoldsense.toml and signoff/crossed.toml is the extracted layout (capacitance only, fingers joined again); every other block is its schematic. signoff/schematic.toml runs core_dc on the schematic core, where the specification states the correction factor. The figures come from the `.ci/run` on a clean clone of commit 76d72cc unless a line names another run; `signoff sim` runs name their bench and corner. The locked corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, high R and C), slow_hot (ss, 1.62 V, 100 C, high R and C) and fast_cold (ff, 1.98 V, -20 C, low R and C); core_dc runs 20 fixed mismatch seeds at typical and model_sndr seeds 1 to 5 at every corner. signoff/crossed.toml runs convert at one crossed corner, slow_cold_high (ss, 1.98 V, -20 C, high R and C). The encoder runs as RTL in `d_cosim`, so no figure counts its supply current. A row marked unmet is listed in `signoff/pending` with its reason. The other crossed corners, run once outside CI, are in [doc/crossed_corners.md](doc/crossed_corners.md), and doc/datasheet.md gives the converter's figures for its user.
 
 ### Rows of the specification
 
@@ -36,16 +36,17 @@ The core in every converter bench, in core_dc and in the model's block runs is t
 | ramp_missing_codes | `ramp_fast.missing_codes` | at most 0 | 0 | 0 at every corner | extracted core | met |
 | ramp_monotonic | `ramp_fast.nonmonotonic_steps` | at most 0 | 0 | 0 at every corner | extracted core | met |
 | latency | `ramp_fast.latency_cycles` | at most 2 | 1.625 | 1.635 at slow_cold and slow_hot | extracted core | met |
-| fast_power | `ramp_fast.power_mw` | at most 12 mW | 11.72 | typical only | extracted core | met |
+| fast_power | `ramp_fast.power_mw` | at most 12 mW | 11.74 | typical only | extracted core | met |
 | function_typical | `convert.code_error_max` | at most 1 | 1 | typical only | extracted core | met |
 | function_corners | `convert.code_error_max` | at most 1 | 1 | 2 at slow_cold | extracted core | unmet |
-| crossing_error | `core_dc.crossing_error_max_lsb` | at most 0.75 LSB | 0.548 to 1.305 over 20 seeds | 11 of 20 above the limit | extracted core | unmet |
-| correction_factor | `core_dc.correction_factor` | at least 1.2 | 1.204, mean of 20 seeds | 1.066 to 1.552 a seed | extracted core | met |
+| crossing_error | `core_dc.crossing_error_max_lsb` | at most 0.75 LSB | 0.464 to 1.012 over 20 seeds | 10 of 20 above the limit | extracted core | unmet |
+| correction_factor (specification: schematic) | `core_dc.correction_factor`, signoff/schematic.toml | at least 1.2 | 1.174, mean of 20 seeds | 1.034 to 1.301 a seed | schematic core | unmet |
+| correction_factor (locked row, extracted) | `core_dc.correction_factor` | at least 1.2 | 1.221, mean of 20 seeds | 1.034 to 1.523 a seed | extracted core | met |
 | slow_missing_codes | `ramp_slow.missing_codes` | at most 0 | 0 | 0 at every corner | extracted core | met |
 | slow_monotonic | `ramp_slow.nonmonotonic_steps` | at most 0 | 0 | 0 at every corner | extracted core | met |
-| slow_current_ratio | `mode_current.current_ratio` | at most 0.40 | 0.2583 | 0.2596 at fast_cold and slow_hot | extracted core | met |
-| th_settling | `th_settle.tau_ns` | at most 0.5 ns | 0.3497 | 0.4397 at slow_cold | schematic track-and-hold, extracted core load | met |
-| model_sndr | `model_sndr.sndr_db` | at least 32 dB | 30.69 to 32.72 over seeds 1 to 5 | 27.78 at slow_hot (seed 3) | model, block runs of the extracted core | unmet |
+| slow_current_ratio | `mode_current.current_ratio` | at most 0.40 | 0.2585 | 0.2599 at fast_cold | extracted core | met |
+| th_settling | `th_settle.tau_ns` | at most 0.5 ns | 0.3496 | 0.4397 at slow_cold | schematic track-and-hold, extracted core load | met |
+| model_sndr | `model_sndr.sndr_db` | at least 32 dB | 29.42 to 32.80 over seeds 1 to 5 | 26.50 at slow_hot (seed 3) | model, block runs of the extracted core | unmet |
 | model_matches | `model_agree.matching_codes` | at least 124 | 108 | typical only | model against the extracted core | unmet |
 | model_difference | `model_agree.max_code_difference` | at most 1 | 1 | typical only | model against the extracted core | met |
 | encoder_failures | `encoder_sim.failures` | at most 0 | 0 | one run | model with ideal parameters, Icarus Verilog | met |
@@ -56,75 +57,82 @@ The core in every converter bench, in core_dc and in the model's block runs is t
 | encoder_route_violations | `encoder_flow.route_violations` | at most 0 | 0 | one run | routed encoder | met |
 | stretch_150_missing_codes | `ramp_150.missing_codes` | at most 0 (stretch) | 0 | typical only | extracted core | met |
 | stretch_150_monotonic | `ramp_150.nonmonotonic_steps` | at most 0 (stretch) | 0 | typical only | extracted core | met |
-| stretch_correction_factor | `core_dc.correction_factor` | at least 1.4 (stretch) | 1.204, mean of 20 seeds | 1.066 to 1.552 a seed | extracted core | unmet |
+| stretch_correction_factor | `core_dc.correction_factor` | at least 1.4 (stretch) | 1.221, mean of 20 seeds | 1.034 to 1.523 a seed | extracted core | unmet |
+
+The specification states the correction factor on schematic transistors, so the schematic figure decides the row. The locked row of signoff/orrfoldsense.toml judges the same figure on the extracted core, which is recorded beside it.
 
 Project rows:
 
 | Row | Figure (bench) | Limit | Typical | Worst of the corners | Source | Status |
 |---|---|---|---|---|---|---|
-| step_memory | `step_memory.memory_lsb` | at most 0.25 LSB | 0.3536 | 1.008 at slow_hot; fast_cold gave no value | extracted core | unmet |
+| slow_latency | `ramp_slow.latency_cycles` | at most 2 | 1.53 | 1.53 at every corner | extracted core | met |
+| function_crossed (signoff/crossed.toml) | `convert.code_error_max` | at most 1 | | 1 at slow_cold_high | extracted core | met |
+| step_memory | `step_memory.memory_lsb` | at most 0.25 LSB | 0.3475 | 1.013 at slow_hot; fast_cold gave no value | extracted core | unmet |
 | range_flags | `range_test.range_errors` | at most 0 | 6 of 9 samples | typical only | extracted core | unmet, a listed miss until the range comparators exist |
-| core_nominal (signoff/core.toml) | `core_dc.crossing_error_max_lsb`, no mismatch | at most 0.07 LSB | 0.0664 | 0.1005 at slow_hot | extracted core | unmet |
+| core_nominal (signoff/core.toml) | `core_dc.crossing_error_max_lsb`, no mismatch | at most 0.07 LSB | 0.0662 | 0.1002 at slow_hot | extracted core | unmet |
 
-Two figures outside the rows: fast-mode power is a row at typical only and reads 13.37 mW at fast_cold (1.98 V); in slow mode at slow_cold the latency marker is read only 3.53 cycles after its step (`ramp_slow.latency_cycles`, no row), the step memory of the quarter-current core.
+One figure outside the rows: fast-mode power is a row at typical only and reads 13.39 mW at fast_cold (1.98 V).
 
 ### Every figure the benches print, at typical and at the worst corner
 
 | Bench | Figures |
 |---|---|
 | convert, typical / fast_cold / slow_cold / slow_hot | code_error_max 1 / 1 / 2 / 1 |
-| core_dc (20 seeds at typical, least / mean / greatest) | correction_factor 1.066 / 1.204 / 1.552, crossing_error_max_lsb 0.548 / 0.7954 / 1.305, crossing_error_rms_lsb 0.2369 / 0.3297 / 0.4407, output_cm_off_ua 11.55 / 12.62 / 13.65, output_cm_on_ua 19.11 / 20.94 / 22.6, slope_min_ua_per_lsb 2.24 / 2.309 / 2.379, sweep_hysteresis_max_lsb 0.01563 / 0.01621 / 0.01679, systematic_error_max_lsb 0.119 / 0.2629 / 0.4629 |
+| convert, slow_cold_high (signoff/crossed.toml) | code_error_max 1 |
+| core_dc (20 seeds at typical, least / mean / greatest) | correction_factor 1.034 / 1.221 / 1.523, crossing_error_max_lsb 0.4639 / 0.7244 / 1.012, crossing_error_rms_lsb 0.2104 / 0.3092 / 0.4283, output_cm_off_ua 11.63 / 12.62 / 13.56, output_cm_on_ua 19.32 / 20.94 / 22.49, slope_min_ua_per_lsb 2.24 / 2.305 / 2.359, sweep_hysteresis_max_lsb 0.0157 / 0.0162 / 0.0166, systematic_error_max_lsb 0.0477 / 0.2313 / 0.384 |
+| core_dc, schematic core (signoff/schematic.toml, 20 seeds, least / mean / greatest) | correction_factor 1.034 / 1.174 / 1.301, crossing_error_max_lsb 0.626 / 0.724 / 0.947 (5 of 20 above 0.75), crossing_error_rms_lsb 0.231 / 0.316 / 0.429 |
 | encoder_flow | setup_slack_ns 2.579, hold_slack_ns 0.4303, route_violations 0 |
-| encoder_sim | failures 0, reset_unknowns 0, verilator_failures 0 (5,438 checks in each simulator) |
-| mode_current, typical | fast_current_ma 6.11, slow_current_ma 1.578, current_ratio 0.2583 |
-| mode_current, fast_cold | fast_current_ma 6.319, slow_current_ma 1.64, current_ratio 0.2596 |
-| mode_current, slow_cold | fast_current_ma 5.539, slow_current_ma 1.419, current_ratio 0.2561 |
-| mode_current, slow_hot | fast_current_ma 5.928, slow_current_ma 1.539, current_ratio 0.2596 |
+| encoder_sim | failures 0, reset_unknowns 0, verilator_failures 0 |
+| mode_current, typical | fast_current_ma 6.122, slow_current_ma 1.582, current_ratio 0.2585 |
+| mode_current, fast_cold | fast_current_ma 6.332, slow_current_ma 1.646, current_ratio 0.2599 |
+| mode_current, slow_cold | fast_current_ma 5.553, slow_current_ma 1.424, current_ratio 0.2564 |
+| mode_current, slow_hot | fast_current_ma 5.94, slow_current_ma 1.542, current_ratio 0.2597 |
 | model_agree, typical | matching_codes 108, max_code_difference 1 |
-| model_sndr, typical, seeds 1 to 5 | sndr_db 31.17, 32.72, 31.11, 31.89, 30.69 |
-| model_sndr, slow_cold, seeds 1 to 5 | sndr_db 33.14, 33.87, 32.94, 31.94, 32.65 |
-| model_sndr, slow_hot, seeds 1 to 5 | sndr_db 28.36, 29.65, 27.78, 28.50, 27.84 |
-| model_sndr, fast_cold, seeds 1 to 5 | sndr_db 29.69, 30.84, 29.91, 31.59, 29.96 |
-| model_sndr, all 20 runs (least / mean / greatest) | developed_fraction 0.4156 / 0.4658 / 0.5326, memory_fraction -0.00893 / -0.004622 / -0.0003 |
-| ramp_150, typical | power_mw 12.33, supply_mw 11.67, references_mw 0.6212, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.69 |
-| ramp_fast, typical | power_mw 11.72, supply_mw 11.06, references_mw 0.6214, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.625 |
-| ramp_fast, fast_cold | power_mw 13.37, supply_mw 12.59, references_mw 0.7343, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.62 |
-| ramp_fast, slow_cold | power_mw 9.612, supply_mw 9.017, references_mw 0.5622, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.635 |
-| ramp_fast, slow_hot | power_mw 10.21, supply_mw 9.642, references_mw 0.5304, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.635 |
-| ramp_slow, typical | power_mw 3.556, supply_mw 2.898, references_mw 0.6217, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.53 |
-| ramp_slow, fast_cold | power_mw 4.093, supply_mw 3.318, references_mw 0.7347, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.53 |
-| ramp_slow, slow_cold | power_mw 2.939, supply_mw 2.344, references_mw 0.5624, missing_codes 0, nonmonotonic_steps 0, latency_cycles 3.53 |
-| ramp_slow, slow_hot | power_mw 3.1, supply_mw 2.537, references_mw 0.5307, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.53 |
-| range_test, typical | range_errors 6 (0.70 V reads 19, 1.40 V reads 47, no flag) |
-| step_memory, typical | memory_lsb 0.3536, held_error_lsb 0.3149, worst_step_from_lsb 63.5, worst_step_to_lsb 9.3, worst_step_held_lsb 0.3149, settled_drift_lsb 0.01, slope_min_ua_per_lsb 0.2401 |
-| step_memory, fast_cold | no value: step_memory_post refused the local slope of output 8 at the target 40.4 LSB (0.063 uA/LSB), see the row step_memory in `signoff/pending` |
-| step_memory, slow_cold | memory_lsb 0.7005, held_error_lsb 0.2996, worst_step_from_lsb 63.5, worst_step_to_lsb 22.6, worst_step_held_lsb 0.2004, settled_drift_lsb 0.0384, slope_min_ua_per_lsb 0.3702 |
-| step_memory, slow_hot | memory_lsb 1.008, held_error_lsb 0.4533, worst_step_from_lsb 63.5, worst_step_to_lsb 22.6, worst_step_held_lsb 0.1645, settled_drift_lsb 0.0062, slope_min_ua_per_lsb 0.1927 |
+| model_sndr, typical, seeds 1 to 5 | sndr_db 30.62, 32.80, 29.42, 32.18, 32.38 |
+| model_sndr, slow_cold, seeds 1 to 5 | sndr_db 32.91, 33.83, 31.37, 33.08, 33.82 |
+| model_sndr, slow_hot, seeds 1 to 5 | sndr_db 28.42, 29.99, 26.50, 28.52, 29.47 |
+| model_sndr, fast_cold, seeds 1 to 5 | sndr_db 30.86, 31.69, 28.83, 30.77, 32.07 |
+| model_sndr, all 20 runs (least / mean / greatest) | developed_fraction 0.4165 / 0.4658 / 0.5271, memory_fraction -0.0094 / -0.0054 / -0.0017 |
+| ramp_150, typical | power_mw 12.36, supply_mw 11.7, references_mw 0.6212, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.69 |
+| ramp_fast, typical | power_mw 11.74, supply_mw 11.08, references_mw 0.6214, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.625 |
+| ramp_fast, fast_cold | power_mw 13.39, supply_mw 12.62, references_mw 0.7343, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.62 |
+| ramp_fast, slow_cold | power_mw 9.637, supply_mw 9.042, references_mw 0.5622, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.635 |
+| ramp_fast, slow_hot | power_mw 10.23, supply_mw 9.662, references_mw 0.5304, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.635 |
+| ramp_slow, typical | power_mw 3.563, supply_mw 2.905, references_mw 0.6217, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.53 |
+| ramp_slow, fast_cold | power_mw 4.103, supply_mw 3.329, references_mw 0.7346, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.53 |
+| ramp_slow, slow_cold | power_mw 2.947, supply_mw 2.352, references_mw 0.5624, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.53 |
+| ramp_slow, slow_hot | power_mw 3.106, supply_mw 2.543, references_mw 0.5307, missing_codes 0, nonmonotonic_steps 0, latency_cycles 1.53 |
+| range_test, typical | range_errors 6 (0.70 V reads 19, 1.40 V reads 47 and 48, no flag) |
+| step_memory, typical | memory_lsb 0.3475, held_error_lsb 0.3154, worst_step_from_lsb 63.5, worst_step_to_lsb 9.3, worst_step_held_lsb 0.3154, settled_drift_lsb 0.009, slope_min_ua_per_lsb 0.2481 |
+| step_memory, fast_cold | no value: step_memory_post refused the local slope of output 8 at the target 40.4 LSB (0.084 uA/LSB), see the row step_memory in `signoff/pending` |
+| step_memory, slow_cold | memory_lsb 0.6831, held_error_lsb 0.2978, worst_step_from_lsb 63.5, worst_step_to_lsb 22.6, worst_step_held_lsb 0.2005, settled_drift_lsb 0.0439, slope_min_ua_per_lsb 0.3745 |
+| step_memory, slow_hot | memory_lsb 1.013, held_error_lsb 0.4529, worst_step_from_lsb 63.5, worst_step_to_lsb 22.6, worst_step_held_lsb 0.1632, settled_drift_lsb 0.0057, slope_min_ua_per_lsb 0.1952 |
 | th_settle, typical / fast_cold / slow_cold / slow_hot | tau_ns 0.3496 / 0.3032 / 0.4397 / 0.4236 |
 
 ### CPU time of each bench
 
-Each deck prints its own CPU seconds (`cpu_s`, read from /proc by `benches/cpu_time.py`); each command bench prints the CPU seconds of the simulations that it starts. Each ngspice run is one single-threaded process. The CI run ran eight runs at a time, so a run's CPU time is longer than on an idle machine.
+Each deck prints its own CPU seconds (`cpu_s`, read from /proc by `benches/cpu_time.py`); each command bench prints the CPU seconds of the simulations that it starts. Each ngspice run is one single-threaded process.
 
 | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|
-| model_sndr | 20 | 149.1 | 8.4 |
-| ramp_slow | 4 | 96.8 | 26.6 |
-| ramp_fast | 4 | 78.7 | 20.9 |
-| convert | 4 | 38.5 | 10.1 |
-| step_memory | 4 (3 gave a value) | 28.2 | 7.7 |
-| model_agree | 1 | 28.0 | 28.0 |
-| mode_current | 4 | 22.1 | 5.7 |
-| ramp_150 | 1 | 20.8 | 20.8 |
-| core_dc | 20 | 13.0 | 0.7 |
-| range_test | 1 | 3.7 | 3.7 |
-| th_settle | 4 | 2.3 | 0.7 |
+| model_sndr | 20 | 74.1 | 4.1 |
+| ramp_slow | 4 | 55.7 | 15.6 |
+| ramp_fast | 4 | 42.3 | 11.2 |
+| convert | 4 | 20.5 | 5.5 |
+| mode_current | 4 | 13.1 | 3.5 |
+| model_agree | 1 | 12.8 | 12.8 |
+| step_memory | 4 (3 gave a value) | 12.3 | 3.3 |
+| ramp_150 | 1 | 8.8 | 8.8 |
+| core_dc | 20 | 6.2 | 0.4 |
+| range_test | 1 | 1.7 | 1.7 |
+| th_settle | 4 | 1.3 | 0.4 |
 | encoder_flow, encoder_sim | 1 each | about 2 and 1 (separate runs of the scripts; they print no cpu_s) | |
-| core_dc (signoff/core.toml) | 4 | about 8 | 2.1 |
-| all benches above | | about 490 | |
+| convert (signoff/crossed.toml) | 1 | 5.2 | 5.2 |
+| core_dc (signoff/schematic.toml) | 20 | 6.9 | 0.4 |
+| core_dc (signoff/core.toml) | 4 | 5.6 | 1.5 |
+| all benches above | | about 270 | |
 
-The whole `.ci/run` on a clean clone of 64992ba took 6223 s (104 minutes) on 8 cores and ended with exit status 0, over the 75 minutes that the project allows: build and `make test` about 2 minutes, `signoff run signoff/core.toml` 193 s (SIGNOFF OPEN, core_nominal pending), `signoff run signoff/orrfoldsense.toml` 5931 s (SIGNOFF OPEN), of which 4568 s for the benches and 1363 s for the three planted faults, each caught. For its first hour one more single-threaded simulation (`make speed-change`) ran on the same machine, so about nine runs shared the eight cores then; by an estimate from that overlap, about 8 of the 104 minutes. The CPU time rose from about 400 to about 490 minutes since the run of 515ff2a, partly from that sharing and probably partly from the comparators, whose nodes now move through the whole integration window; the second part was not measured apart. The model's block runs (149 CPU minutes over 20 runs, each with its own clocked sweep of about 3 minutes) and the two long ramps are the places to save.
-
+The whole `.ci/run` on a clean clone of 76d72cc took 2899 s (48 minutes) on 8 cores and ended with exit status 0, with nothing else running on the machine: build and `make test` about 1 minute, then `signoff run signoff/orrfoldsense.toml` 2831 s (SIGNOFF OPEN), of which 2287 s for the benches and 543 s for the three planted faults, each caught. Beside it ran `signoff run` on signoff/core.toml (262 s, SIGNOFF OPEN, core_nominal pending), signoff/crossed.toml (479 s, SIGNOFF PASS) and signoff/schematic.toml (138 s, SIGNOFF OPEN, correction_factor_schematic pending). The CPU minutes are about half those of the CI run of 64992ba (about 490). ramp_fast at typical, run alone once without and once with the comparators' common-mode floor (`signoff sim`), took 491 and 520 CPU seconds, so the floor adds about 6 % and the rest of the difference lies in the load or the machine of the earlier run, which was not measured apart. model_sndr and the two long ramps are still the places to save.
 ## Layout of the core
 
 `layout/core.tcl` draws the core (the four folders, the network and the decoupling arrays on NBT and PCAS) in Magic from the kit's device generators and draws every wire itself. Each input pair is ABBA on shared diffusion with its source node in the middle of each half; the tails, the balance half tails and the common-mode sources are interdigitated; each network mirror is an array around its diode, with every branch's units dealt into four quarters mirrored about the diode halves and dummies at the array ends, and each quarter-unit trim is a stack of four fingers beside a unit of its own output. `make layout` writes build/layout/core.gds (never committed) and `make layout-plot` the picture below; `make build` also extracts the core through `signoff extract signoff/core.toml core` (capacitance only) and joins the fingers that Magic extracts one by one again (`layout/merge_fingers.py`) into build/layout/core_merged.spice, which every bench of signoff/orrfoldsense.toml runs in place of the core's schematic. signoff/core.toml signs the core off alone: DRC, LVS, extraction and the row core_nominal. The drawn core measures about 0.33 mm2 (327,544 um2, figure core.area_um2 of the CI run of `signoff run signoff/core.toml`, from the layout).
@@ -188,7 +196,8 @@ The project needs these tools on the machine:
 | `make encoder-flow` | places and routes the encoder and prints its slack and routing violations |
 | `make encoder-sim` | runs the encoder bench around the model under Icarus Verilog and Verilator |
 | `make speed-change` | converts a static input through a change of SPEED each way at typical and prints the settling times (outside CI, about 50 CPU minutes) |
+| `make slow-steps` | converts nine inputs after large downward steps at 25 MS/s at the four corners and prints the codes (outside CI, about 12 CPU minutes) |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
-| `.ci/run` | installs what is missing, builds from source, runs `make test` and `signoff run` on every configuration, and prints `signoff/pending` |
+| `.ci/run` | installs what is missing, builds from source, runs `make test` and `signoff run` on every configuration (the short ones beside the converter's), and prints `signoff/pending` |
 
 A figure that is not met yet, and every part of the specification that is not built yet, is listed in `signoff/pending` with its reason. `doc/design_review.rst` holds the review of the plan and the test or run that covers each finding, `doc/failures.md` the design failures met so far, `doc/attempts/` the recorded attempts on each missed row, `doc/budget.md` with `doc/budget_table.md` the mismatch budget, and `doc/crossed_corners.md` the runs at the crossed corners.

@@ -23,10 +23,10 @@ Every figure below names the run that made it and says whether it comes from the
 
 | Mode | SPEED | Sample rate | VDD current, typical | Power, typical | Source |
 |---|---|---|---|---|---|
-| fast | 1 | 100 MS/s | 6.12 mA (`mode_current.fast_current_ma`) | 11.74 mW with references and IREF (`ramp_fast.power_mw`), 13.38 mW at fast_cold | extracted core |
+| fast | 1 | 100 MS/s | 6.12 mA (`mode_current.fast_current_ma`) | 11.74 mW with references and IREF (`ramp_fast.power_mw`), 13.39 mW at fast_cold | extracted core |
 | slow | 0 | 25 MS/s | 1.58 mA (`mode_current.slow_current_ma`), 0.258 of fast mode | 3.56 mW (`ramp_slow.power_mw`) | extracted core |
 
-In slow mode every bias current is a quarter of its fast-mode value and the comparators' boost delay is about 1.9 ns longer; the ratio of the supply currents is 0.255 to 0.260 over the four corners (`mode_current.current_ratio`, limit 0.40). The model covers the fast mode only.
+In slow mode every bias current is a quarter of its fast-mode value and the comparators' boost delay is about 1.9 ns longer; the ratio of the supply currents is 0.256 to 0.260 over the four corners (`mode_current.current_ratio`, limit 0.40). The model covers the fast mode only.
 
 The bias lines carry tens of picofarads, so a change of SPEED takes time to settle. One transient at typical with the extracted core (`make speed-change`, a static input at the centre of code 37, which reads 38 in both modes once settled) measured the following from the SPEED edge.
 
@@ -41,11 +41,11 @@ After VDD and IREF come up, the bias lines charge from zero as after a change of
 
 ## Input range
 
-The code is k for 0.8 V + k LSB <= VIN < 0.8 V + (k + 1) LSB, with 1 LSB = 7.8125 mV. Below 0.8 V the code reads 0 with UNDER high, and above 1.3 V it reads 63 with OVER high. Outside the span the three coarse comparators cannot tell a fold apart, so an input more than a few LSB outside aliases to an in-range code with no flag. At typical (`range_test` and single transistor runs with the extracted core) the flags hold from about 0.745 V to 1.35 V: 0.74 V and 0.745 V read 0 with UNDER, 1.35 V reads 63 with OVER, while 1.355 V and 1.36 V read 40 and 0.70 V reads 19. Beyond the span the network outputs can also sink more than the comparators' sources give, so the fine comparators may keep the previous code for several samples (0.50 V reads 0 with UNDER after a low input, 14 after 1.40 V). Keep the input within 0.745 V to 1.35 V; the corners were not run for this range.
+The code is k for 0.8 V + k LSB <= VIN < 0.8 V + (k + 1) LSB, with 1 LSB = 7.8125 mV. Below 0.8 V the code reads 0 with UNDER high, and above 1.3 V it reads 63 with OVER high. Outside the span the three coarse comparators cannot tell a fold apart, so an input more than a few LSB outside aliases to an in-range code with no flag. At typical (`range_test` and single transistor runs with the extracted core) the flags hold from about 0.745 V to 1.35 V: 0.74 V and 0.745 V read 0 with UNDER, 1.35 V reads 63 with OVER, while 1.355 V and 1.36 V read 40 and 0.70 V reads 19. Beyond the span the network outputs can also sink more than the comparators' sources give, so the fine comparators may keep the previous code for several samples (0.50 V reads 0 with UNDER after a low input, and after 1.40 V it reads 15 for four samples, then 7 and 5, and 0 with UNDER from the seventh). Keep the input within 0.745 V to 1.35 V; the corners were not run for this range.
 
 ## Timing
 
-The rising edge of CLK puts the track-and-hold into hold. The core settles while CLK is high, and the comparators decide on the falling edge. The encoder registers their word on the falling edge one cycle later, the strobe of the next sample, because the comparator word holds from about 2 ns after one strobe until the boost latch fires after the next, and the encoder's logic needs more than the 3 ns that a register on the rising edge would leave it. DOUT, UNDER and OVER for the sample taken at edge n therefore change about 1.6 cycles after edge n and hold for one cycle, so a receiver clocked on the rising edge of CLK reads them at edge n + 2 with about half a period of setup time. The latency markers of `ramp_fast` read 1.625 cycles at typical (limit 2; `signoff sim signoff/orrfoldsense.toml ramp_fast --corner typical`, extracted core).
+The rising edge of CLK puts the track-and-hold into hold. The core settles while CLK is high, and the comparators decide on the falling edge. The encoder registers their word on the falling edge one cycle later, the strobe of the next sample, because the comparator word holds from about 2 ns after one strobe until the boost latch fires after the next, and the encoder's logic needs more than the 3 ns that a register on the rising edge would leave it. DOUT, UNDER and OVER for the sample taken at edge n therefore change about 1.6 cycles after edge n and hold for one cycle, so a receiver clocked on the rising edge of CLK reads them at edge n + 2 with about half a period of setup time. The latency markers of `ramp_fast` read 1.625 cycles at typical and at most 1.635 cycles over the four corners, and those of `ramp_slow` at 25 MS/s read 1.53 cycles at every corner (limit 2 in both modes, extracted core).
 
 ## Performance
 
@@ -55,40 +55,42 @@ Limits are those of the specification; a row that is unmet is listed in the proj
 |---|---|---|---|---|---|
 | Missing codes, 128-sample ramp at 100 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
 | Code decreases on the ramp at 100 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
-| Latency, sampling edge to valid word | at most 2 cycles | 1.625 cycles | 1.635 at slow_cold and slow_hot | extracted core | met |
-| Power in fast mode, with references and IREF | at most 12 mW at typical | 11.72 mW | 13.37 mW at fast_cold (no limit there) | extracted core | met |
+| Latency, sampling edge to valid word, 100 MS/s | at most 2 cycles | 1.625 cycles | 1.635 at slow_cold and slow_hot | extracted core | met |
+| Latency, sampling edge to valid word, 25 MS/s | at most 2 cycles (project) | 1.53 cycles | 1.53 at every corner | extracted core | met |
+| Power in fast mode, with references and IREF | at most 12 mW at typical | 11.74 mW | 13.39 mW at fast_cold (no limit there) | extracted core | met |
 | Largest code error for static inputs | at most 1 code | 1 | 2 at slow_cold | extracted core | met at typical, unmet at slow_cold |
-| Worst untrimmed crossing error, 20 seeds | at most 0.75 LSB | 0.55 to 1.31 LSB a seed | typical only | extracted core | unmet |
-| Correction factor of the averaging, mean of 20 seeds | at least 1.2 | 1.204 | typical only | extracted core | met |
+| Worst untrimmed crossing error, 20 seeds | at most 0.75 LSB | 0.46 to 1.01 LSB a seed | typical only | extracted core | unmet |
+| Correction factor of the averaging, mean of 20 seeds | at least 1.2 | 1.174 (1.221 on the extracted core) | typical only | schematic core (`signoff run signoff/schematic.toml`) | unmet |
 | Missing codes and code decreases at 25 MS/s | 0 | 0 | 0 at every corner | extracted core | met |
-| Supply current at 25 MS/s over 100 MS/s | at most 0.40 | 0.258 | 0.260 at fast_cold and slow_hot | extracted core | met |
+| Supply current at 25 MS/s over 100 MS/s | at most 0.40 | 0.258 | 0.260 at fast_cold | extracted core | met |
 | Track-and-hold settling time constant | at most 0.5 ns | 0.350 ns | 0.440 ns at slow_cold | schematic track-and-hold into the extracted core | met |
-| SNDR, 23 MHz at -0.5 dBFS, 100 MS/s, seeds 1 to 5 | at least 32 dB | 30.7 to 32.7 dB | 27.8 dB at slow_hot | model with mismatch | unmet |
+| SNDR, 23 MHz at -0.5 dBFS, 100 MS/s, seeds 1 to 5 | at least 32 dB | 29.4 to 32.8 dB | 26.5 dB at slow_hot | model with mismatch | unmet |
 | Model codes equal to the transistors' on the ramp | at least 124 of 128 | 108 | typical only | model against the extracted core | unmet |
 | Largest code difference of the model on the ramp | at most 1 | 1 | typical only | model against the extracted core | met |
 | Encoder bench failures, reset unknowns, Verilator failures | 0 | 0, 0, 0 | one run | RTL | met |
 | Encoder setup slack at 100 MHz, 5 % derate | at least 0 ns | 2.58 ns | slow library corner | routed encoder | met |
 | Encoder hold slack, routing violations | at least 0 ns, 0 | 0.43 ns, 0 | fast library corner | routed encoder | met |
 | First conversion after a full-scale step against a settled one | at most 0.25 LSB (project) | 0.35 LSB | 1.01 LSB at slow_hot, no value at fast_cold | extracted core | unmet |
-| Worst crossing error of the core with no mismatch | at most 0.07 LSB (project) | 0.066 LSB | 0.101 LSB at slow_hot | extracted core | unmet |
+| Largest code error for static inputs at ss, 1.98 V, -20 C | at most 1 code (project) | | 1 | extracted core (`signoff run signoff/crossed.toml`) | met |
+| Worst crossing error of the core with no mismatch | at most 0.07 LSB (project) | 0.066 LSB | 0.100 LSB at slow_hot | extracted core | unmet |
 | Samples at 0.70 V, 0.50 V and 1.40 V that miss the clamp and flag | 0 (project) | 6 of 9 | typical only | extracted core | unmet |
 | Ramp at 150 MS/s, missing codes and decreases (stretch) | 0 | 0, 0 | typical only | extracted core | met |
 
-At ss, 1.98 V and -20 C, inside the supply and temperature ranges, the first samples after a large downward step read up to 10 codes off (schematic core, run outside CI, listed in signoff/pending).
+The supply and temperature ranges allow corners beyond the four of the table. At ss, 1.98 V and -20 C the converter reads within one code (row above), and five more crossings of process, supply, temperature and passives pass the block benches (schematic core, run outside CI, listed in the project's doc/crossed_corners.md).
 
 The step error matters for fast inputs: a 23 MHz full-scale sine moves up to 46 LSB between samples, and at the slow corners the first sample after a full-scale step can read one or two codes toward the previous input. The model carries this as its memory term.
 
 ## Curves
 
-The DNL and INL come from a histogram of a slow ramp through the model, with the parameters of the block runs at typical and mismatch seed 1 (`make plots`, with the parameters of the CI run's model_sndr): DNL -0.97 to +1.13 LSB and INL -1.50 to +0.92 LSB (end-point line), codes 1 to 62.
+The DNL and INL come from a histogram of a slow ramp through the model, with the parameters of the block runs at typical and mismatch seed 1 (`make plots`, whose block runs match the CI run's model_sndr for that seed): DNL -1.00 to +1.32 LSB and INL -1.18 to +0.96 LSB (end-point line), codes 1 to 62.
 
 ![DNL and INL from the model](model_linearity.png)
 
-SNDR against input frequency from the model at typical and slow_hot, mismatch seed 1, at 100 MS/s and -0.5 dBFS with 4096 coherent samples (`make plots`): 30.9 dB to 31.4 dB at typical and 28.2 dB to 28.5 dB at slow_hot from 1 MHz to 49 MHz. At 23 MHz the two curves read 31.17 dB and 28.36 dB, as the CI run's model_sndr does for seed 1.
+SNDR against input frequency from the model at typical and slow_hot, mismatch seed 1, at 100 MS/s and -0.5 dBFS with 4096 coherent samples (`make plots`): 30.3 dB to 30.9 dB at typical and 28.4 dB to 28.7 dB at slow_hot from 1 MHz to 49 MHz. At 23 MHz the two curves read 30.62 dB and 28.41 dB, as the CI run's model_sndr does for seed 1.
 
 ![SNDR against input frequency from the model](model_sndr.png)
 
-Codes of the 128-sample ramp on the transistors with the extracted core at typical, with the model's codes for the same input (`model_agree`, `make plots`).
+Codes of the 128-sample ramp on the transistors with the extracted core at typical, with the model's codes for the same input (`model_agree` of the CI run, drawn by `make plots`).
 
 ![Transistor ramp](transistor_ramp.png)
 

@@ -160,12 +160,12 @@ Fix: the common-mode floor of the next note; convert at that corner reads within
 ## Comparators undecided after a downward step at 25 MS/s
 
 Cause: the same mechanism at a locked corner. At slow_cold in slow mode (quarter currents, 40 ns clock) the steps from code 56 to 8, 60 to 4 and 63 to 10 read 0 with UNDER on the first sample and the right code only on the second or third, and the latency marker of ramp_slow read 3.53 cycles. A transient with the comparator nodes saved showed their common mode at 0.25 V to 0.45 V for several samples after each of these steps, against 0.73 V when the same input is held. Nothing set that level while the nodes equalized, so only the ICC surplus of about 1.7 uA recharged them, about 60 ns for 0.5 V on their capacitance.
-Fix: while EQ is high, an lvt follower in each comparator holds both nodes no lower than a level that the bias sets from a replica (VCL: the surplus current through a follower replica over eight bistable devices in parallel). The nodes then start each integration above about 0.55 V in slow mode at slow_cold, every first sample of those steps reads within one code at the four corners (`make slow-steps`), and the marker reads 1.53 cycles at slow_cold (row slow_latency).
+Fix: while EQ is high, an lvt follower in each comparator holds both nodes no lower than a level that the bias sets from a replica (VCL: the surplus current through a follower replica over eight bistable devices in parallel). The nodes then start each integration above about 0.55 V in slow mode at slow_cold, every first sample of those steps reads within one code at the four corners (`make slow-steps`), and the marker reads 1.53 cycles at slow_cold (row slow_latency). A first form with nfet_01v8 followers put VCL at 1.53 V at slow_cold in fast mode, 0.09 V under VDD, where the pfet that feeds the replica leaves saturation; lvt followers bring it to 1.43 V.
 
 ## Codes held over from the previous input beyond the span
 
 Cause: found by range_test (extracted core, typical). Below about 0.74 V and above about 1.35 V the network outputs sink more than the comparators' ICC sources give, the comparator inputs fall to about 0.15 V to 0.2 V at the strobe, the boost latches do not decide, and the SR latches keep the previous fine code. After 1.40 V, inputs of 0.70 V and 0.50 V both read 14 for eight samples; 0.50 V reads 0 with UNDER only when the previous input leaves the fine code there. Inside the span the comparators decide normally.
-Fix: none yet. The datasheet states the flagged range, and the range comparators at T(-4) and T(68) that force the clamp are the first extension; range_flags stays listed in signoff/pending.
+Fix: none yet. The datasheet states the flagged range, and the range comparators at T(-4) and T(68) that force the clamp are the first extension; range_flags stays listed in signoff/pending. With the comparators' common-mode floor, 0.50 V after 1.40 V reads 15 for four samples and 0 with UNDER from the seventh (a single run at typical, extracted core).
 
 ## Wrong codes for 1.25 us after a change to fast mode
 
