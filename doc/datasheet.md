@@ -41,7 +41,7 @@ After VDD and IREF come up, the bias lines charge from zero as after a change of
 
 ## Input range
 
-The code is k for 0.8 V + k LSB <= VIN < 0.8 V + (k + 1) LSB, with 1 LSB = 7.8125 mV. Below 0.8 V the code reads 0 with UNDER high, and above 1.3 V it reads 63 with OVER high. Outside the span the three coarse comparators cannot tell a fold apart, so an input more than a few LSB outside aliases to an in-range code with no flag. At typical (`range_test` and single transistor runs with the extracted core, all but the 0.50 V run after 1.40 V made before the comparators' common-mode floor) the flags hold from about 0.745 V to 1.35 V: 0.74 V and 0.745 V read 0 with UNDER, 1.35 V reads 63 with OVER, while 1.355 V and 1.36 V read 40 and 0.70 V reads 19. Beyond the span the network outputs can also sink more than the comparators' sources give, so the fine comparators may keep the previous code for several samples (0.50 V reads 0 with UNDER after a low input, and after 1.40 V it reads 15 for four samples, then 7 and 5, and 0 with UNDER from the seventh). Keep the input within 0.745 V to 1.35 V; the corners were not run for this range.
+The code is k for 0.8 V + k LSB <= VIN < 0.8 V + (k + 1) LSB, with 1 LSB = 7.8125 mV. Below 0.8 V the code reads 0 with UNDER high, and above 1.3 V it reads 63 with OVER high. Outside the span the three coarse comparators cannot tell a fold apart, so an input more than a few LSB outside aliases to an in-range code with no flag. At typical (`range_test` of the CI run, and single transistor runs with the extracted core, which except the 0.50 V run after 1.40 V were made before the comparators' common-mode floor) the flags hold from about 0.745 V to 1.35 V: 0.74 V and 0.745 V read 0 with UNDER, 1.35 V reads 63 with OVER, while 1.355 V and 1.36 V read 40 and 0.70 V reads 19. Beyond the span the network outputs can also sink more than the comparators' sources give, so the fine comparators may keep the previous code for several samples (0.50 V reads 0 with UNDER after a low input, and after 1.40 V it reads 15 for four samples, then 7 and 5, and 0 with UNDER from the seventh). Keep the input within 0.745 V to 1.35 V; the corners were not run for this range.
 
 ## Timing
 
